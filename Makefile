@@ -1,0 +1,49 @@
+IVERILOG ?= iverilog
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+
+# Post scripts of the benches call python3, which must be the one with numpy.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+RTL := rtl/encoder.sv rtl/encoder_cosim.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl venv test signoff check ramp clean
+
+all: rtl venv
+
+# COSIMULATION IMAGE
+rtl: $(BUILD)/encoder.vvp
+
+$(BUILD)/encoder.vvp: $(RTL) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s encoder_cosim -o $@ $(RTL)
+
+$(BUILD):
+	mkdir -p $@
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt | $(BUILD)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# TESTS
+test: rtl venv
+	$(PYTHON) -m pytest
+
+# SIGN-OFF
+# Every configuration in signoff/ runs whole, and any FAIL or ERROR fails the target.
+signoff: rtl venv
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+# RAMP AT TYPICAL
+ramp: rtl venv
+	signoff sim signoff/lahflash6.toml ramp --corner typ_1p20V_27C --at fclk=80e6
+
+clean:
+	rm -rf $(BUILD)

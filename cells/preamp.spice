@@ -1,0 +1,23 @@
+.subckt preamp vinp vinn vrp vrn outp outn vbn vbp vdda vssa
+
+* INPUT PAIRS
+xa1 outn vinp taila vssa sg13_lv_nmos w=20u l=2u ng=4   ; 40 um2 for offset, moderate inversion
+xa2 outp vrp taila vssa sg13_lv_nmos w=20u l=2u ng=4
+xb1 outp vinn tailb vssa sg13_lv_nmos w=20u l=2u ng=4
+xb2 outn vrn tailb vssa sg13_lv_nmos w=20u l=2u ng=4
+
+* TAILS
+xta taila vbn vssa vssa sg13_lv_nmos w=64u l=2u ng=8   ; 80 uA, four bias units
+xtb tailb vbn vssa vssa sg13_lv_nmos w=64u l=2u ng=8
+
+* LOADS
+xdp outp outp vdda vdda sg13_lv_pmos w=10u l=0.3u ng=4   ; weak inversion, sets output CM
+xdn outn outn vdda vdda sg13_lv_pmos w=10u l=0.3u ng=4
+xcp outp outn vdda vdda sg13_lv_pmos w=8.4u l=0.3u ng=4  ; cancels most of the diode conductance
+xcn outn outp vdda vdda sg13_lv_pmos w=8.4u l=0.3u ng=4
+
+* BLEEDS
+xbp outp vbp vdda vdda sg13_lv_pmos w=36u l=1u ng=4   ; most of the 80 uA, saturated at fast
+xbn outn vbp vdda vdda sg13_lv_pmos w=36u l=1u ng=4
+
+.ends preamp

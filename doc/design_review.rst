@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases by hand. Nothing in the first review was
+simulated. Each finding below changed the plan, and each has the bench or run that
+shows whether the design holds. A second reading of the plan added S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gain and bandwidth were budgeted apart. With A = gm/g and tau = C/g, one
+       input device at 20 uA into about 300 fF gives tau of 3 to 5 ns at A = 8,
+       so a full-scale step before a sampling instant is not settled by the
+       second conversion.
+     - serious
+     - Tails of 2 x 80 uA a preamp. PMOS bleeds carry most of the load current,
+       so the diode and cross-coupled loads run at low current and small area.
+       Target A of about 8 (at least 6) with tau at most 2.5 ns.
+     - step bench (both directions, every corner), preamp bench printing gain
+       and tau_ns as own rows
+   * - R2
+     - The offset budget summed to 1.68 mV against 2 mV, and a sigma from 30
+       samples has a 13 % standard error, so a design built to the budget fails
+       a binding row one time in six.
+     - serious
+     - Design target of 1.5 mV at every point. Input devices of about 40 um2,
+       low-gm loads, latch sigma at most 3.5 mV at its input.
+     - offset bench, 30 samples at three corners, with the bridge latch I_1
+       printed beside the slice's three points
+   * - R3
+     - At the slow corner a pair whose gate is at 0.925 V has about 4 UT of
+       drain-source voltage, and at fast and hot with 1.08 V it leaves
+       saturation and the gain falls to about 2.
+     - serious
+     - Input devices in moderate inversion and a load that lifts the output
+       common mode to about vdda - 0.45 V.
+     - operating point of both pairs of preamps 0 and 31 printed by the ramp
+       bench at every corner, and the crossing runs
+   * - R4
+     - 10 ohm at each reference pin shrinks every reference by about 1.2 %, so
+       an ideal-ladder model reads 22 of 132 ramp levels one code off.
+     - serious
+     - Ideal thresholds come from the reference pin voltages of the same run,
+       since the converter is ratiometric to its pins.
+     - lahflash6.quantiser and its test with a known ladder drop, the agreement
+       bench once the model exists
+   * - R5
+     - The full converter ramp takes 22 to 40 minutes, and the supply bench as
+       two whole ramps took longer than the CI job limit.
+     - serious
+     - The supply row runs as two halves of the ramp. Offsets come from
+       bisection on held levels. The ramp's run time is measured and each
+       bench's time limit set to twice its own.
+     - measured run times in README and the closing record of each landing
+   * - R6
+     - rppd contacts add 35 ohm um at each end, so a half segment drawn at half
+       length is 42.5 ohm instead of 25 and moves preamp 0's reference by 0.66
+       LSB.
+     - minor
+     - Each half segment is two full units in parallel, and units are 16 um wide
+       so the contacts stay under a fifth of a unit.
+     - ladder bench printing the largest tap error in LSB
+   * - R7
+     - 80 MHz is four times 20 MHz, so the supply edges fall on the same clock
+       phases in every conversion.
+     - minor
+     - The square wave is detuned (see S2 for the frequency).
+     - supply bench
+   * - R8
+     - The array and decoupling put 6 to 25 pF on the bias loop output, which
+       sets the second pole of a Miller op-amp.
+     - minor
+     - Quarter-size replica, second stage of at least 100 uA, and loop benches
+       loaded by the whole array.
+     - loop and startup benches
+   * - R9
+     - With full-current loads the output common mode is 0.50 V at slow, where
+       an NMOS-input latch or op-amp barely turns on.
+     - minor
+     - The low-current loads of R1 hold the common mode near vdda - 0.45 V. The
+       latch and op-amp must work from 0.6 to 0.9 V.
+     - ramp and loop benches at every corner, latch bench at 0.6 and 0.9 V
+   * - S1
+     - Noise in phase on vdda and vssa never changes the supply voltage. A step
+       on vdda alone appears across the bleeds' source-gate voltage while the
+       loop is still settling, and moves the load current.
+     - serious
+     - Each supply run holds a quiet pass and three noisy passes of the same
+       levels: both rails in phase, vdda alone and vssa alone. The largest
+       shift of all three is the figure.
+     - supply bench, segments 1 and 2
+   * - S2
+     - At 20.2 MHz the noise edges walk only 8.3 ns through the 12.5 ns clock
+       period in each half ramp, so a 4.2 ns window before sampling is never
+       tried.
+     - serious
+     - 20.4 MHz, so the edges walk about 16 ns in each pass and cover the whole
+       clock period.
+     - supply bench

@@ -1,0 +1,119 @@
+* lahflash6 slice offsets by bisection on a held input
+* The bottom slice (preamps 0 and 1, points D_0, I_0, D_1) with the real ladder,
+* bias loop and clock driver, loaded by preamp 2 and the bridge latch I_1, which is
+* measured too. Each trial recomputes the operating point at a new held level and
+* fires one conversion. Offsets are against thresholds from the pin voltages.
+.include cells/ladder.spice
+.include cells/preamp.spice
+.include cells/latch.spice
+.include cells/slice.spice
+.include cells/bias.spice
+.include cells/clockgen.spice
+.param fclk=80e6
+.param tclk={1/fclk}
+
+* SUPPLIES, REFERENCES AND BIAS
+vdda_dc vdda_src 0 {vdd}
+rdda vdda_src vdda 0.2
+vssa_dc vssa 0 0
+vrefh_dc vrefh_src 0 0.925
+vrefl_dc vrefl_src 0 0.675
+rrefh vrefh_src vrefh 10
+rrefl vrefl_src vrefl 10
+ibias_dc 0 ibias 20u
+ribias ibias 0 10meg
+
+* CLOCK
+* Track from the start, so the operating point holds precharged latches.
+vclk clk_src 0 pulse({vdd} 0 {0.5*tclk} 100p 100p {0.5*tclk - 100p} {tclk})
+rclk clk_src clk 50
+
+* HELD INPUT
+vlevel vdiff 0 0
+binp srcp 0 v = 0.8 + v(vdiff)/2
+binn srcn 0 v = 0.8 - v(vdiff)/2
+rinp srcp vinp 200
+rinn srcn vinn 200
+
+* SLICE AND ITS LOAD
+xladder vrefh vrefl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
++ t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vssa ladder
+xbias ibias vrefl vbn vbp vdda vssa bias
+xclock clk s sb l lb vdda vssa clockgen
+xslice vinp vinn t0 t31 t1 t30 vbn vbp s sb l lb p0 n0 p1 n1 direct_first interpolated direct_second
++ vdda vssa slice
+xpre2 vinp vinn t2 t29 p2 n2 vbn vbp vdda vssa preamp
+xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
+
+.save v(direct_first) v(interpolated) v(direct_second) v(bridge) v(vrefh) v(vrefl) v(vdda)
+
+.control
+* Each trial leaves its own plot. Results are copied into the constants plot,
+* which every plot can read, and the trial's plot is dropped.
+op
+let lsb_op = (v(vrefh) - v(vrefl))/32
+let decide_op = v(vdda)/2
+set lastplot = $curplot
+setplot const
+let lsb = {$lastplot}.lsb_op
+let decide = {$lastplot}.decide_op
+destroy $lastplot
+compose thresholds values 1 2 3 4
+let half = 16m
+let figure = 0
+foreach point direct_first interpolated direct_second bridge
+  let ideal = (thresholds[figure] - 32)*lsb
+  let low = ideal - half
+  let high = ideal + half
+  let trials = 0
+  let bracketed = 1
+
+  * ENDS OF THE BRACKET
+  alter vlevel dc = $&low
+  tran 50p 8n
+  let last = v($point)[length(v($point)) - 1]
+  set lastplot = $curplot
+  setplot const
+  let below = {$lastplot}.last
+  destroy $lastplot
+  alter vlevel dc = $&high
+  tran 50p 8n
+  let last = v($point)[length(v($point)) - 1]
+  set lastplot = $curplot
+  setplot const
+  let above = {$lastplot}.last
+  destroy $lastplot
+  if below > decide
+    let bracketed = 0
+  end
+  if above < decide
+    let bracketed = 0
+  end
+
+  * BISECTION
+  while trials < 10
+    let middle = (low + high)/2
+    alter vlevel dc = $&middle
+    tran 50p 8n
+    let last = v($point)[length(v($point)) - 1]
+    set lastplot = $curplot
+    setplot const
+    let decision = {$lastplot}.last
+    destroy $lastplot
+    if decision > decide
+      let high = middle
+    else
+      let low = middle
+    end
+    let trials = trials + 1
+  end
+
+  let offset = ((low + high)/2 - ideal)*1e3
+  if bracketed > 0
+    echo {$point}_mv = $&offset
+  else
+    echo {$point}_mv = failed
+  end
+  let figure = figure + 1
+end
+.endc

@@ -1,0 +1,105 @@
+* preamp gain, bandwidth, linearity and headroom with the real bias block
+
+.include cells/preamp.spice
+.include cells/bias.spice
+
+* SUPPLIES AND BIAS
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vrefl refl 0 0.675
+rrefl refl vrefl 10
+ibias 0 ibias 20u
+xbias ibias vrefl vbn vbp vdda vssa bias
+cvbp vbp vdda 24p     ; bleed gates of the other 30 preamps and strap, estimate
+cvbn vbn vssa 60p     ; tail gates of the other 30 preamps and strap, estimate
+
+* MID-SCALE PREAMP
+* Both references at 0.8 V, so the threshold is at zero differential input.
+vcm cm 0 0.8
+vdm dm 0 0
+einp srcp cm dm 0 0.5
+einn srcn cm dm 0 -0.5
+rinp srcp inp 200
+rinn srcn inn 200
+vrmid refmid 0 0.8
+rrp refmid rpmid 100
+rrn refmid rnmid 100
+xmid inp inn rpmid rnmid outp outn vbn vbp vdda vssa preamp
+clp outp 0 35f   ; two latch inputs behind switches and wire, estimate
+cln outn 0 35f   ; two latch inputs behind switches and wire, estimate
+
+* FULL-RANGE PREAMP
+* Pair A balanced at the top of the input range and pair B at the bottom.
+vtop top 0 0.925
+vbot bot 0 0.675
+vtopin topsrc 0 0.925
+vbotin botsrc 0 0.675
+rtp topsrc topin 200
+rbn botsrc botin 200
+rtr top topref 100
+rbr bot botref 100
+xedge topin botin topref botref edgep edgen vbn vbp vdda vssa preamp
+cep edgep 0 35f   ; latch inputs and wire, estimate
+cen edgen 0 35f   ; latch inputs and wire, estimate
+
+* THERMAL VOLTAGE
+bthermal thermal 0 v=8.617e-5*(temper+273.15)
+
+.control
+save outp outn edgep edgen vbp xedge.taila xedge.tailb xmid.taila thermal
+
+* OPERATING POINT
+op
+let outcm_v = (v(outp)+v(outn))/2
+let balanced_uv = 1e6*(v(outp)-v(outn))
+let edge_cm = (v(edgep)+v(edgen))/2
+let pair_source_top_v = v(xedge.taila)
+let input_vds_top_v = edge_cm-v(xedge.taila)
+let headroom_top_v = input_vds_top_v-4*v(thermal)-0.06
+let tail_vds_bottom_v = v(xedge.tailb)
+let pair_source_mid_v = v(xmid.taila)
+let vbp_v = v(vbp)
+echo "outcm_v = $&outcm_v"
+echo "balanced_uv = $&balanced_uv"
+echo "edge_outcm_v = $&edge_cm"
+echo "pair_source_top_v = $&pair_source_top_v"
+echo "input_vds_top_v = $&input_vds_top_v"
+echo "headroom_top_v = $&headroom_top_v"
+echo "tail_vds_bottom_v = $&tail_vds_bottom_v"
+echo "pair_source_mid_v = $&pair_source_mid_v"
+echo "vbp_v = $&vbp_v"
+
+* DC TRANSFER
+dc vdm -31.25m 31.25m 1.953125m
+let diff = v(outp)-v(outn)
+meas dc d_m2 find diff at=-15.625m
+meas dc d_m1 find diff at=-7.8125m
+meas dc d_0 find diff at=0
+meas dc d_p1 find diff at=7.8125m
+meas dc d_p2 find diff at=15.625m
+meas dc p_m1 find v(outp) at=-7.8125m
+meas dc p_0 find v(outp) at=0
+meas dc p_p1 find v(outp) at=7.8125m
+let gain = (d_p1-d_m1)/15.625m
+let linearity_2lsb_pct = 100*((d_p2-d_m2)/(2*(d_p1-d_m1))-1)
+let single_ended_asymmetry_pct = 100*((p_p1-p_0)/(p_0-p_m1)-1)
+echo "gain = $&gain"
+echo "linearity_2lsb_pct = $&linearity_2lsb_pct"
+echo "single_ended_asymmetry_pct = $&single_ended_asymmetry_pct"
+
+* SMALL-SIGNAL BANDWIDTH
+alter vdm ac=1
+alter vtopin ac=0.5
+alter vbotin ac=-0.5
+ac dec 40 100k 10g
+let mid_gain = mag(v(outp)-v(outn))
+let edge_gain = mag(v(edgep)-v(edgen))
+meas ac gain_ac find mid_gain at=100k
+meas ac edge_gain_ac find edge_gain at=100k
+let corner_gain = gain_ac/sqrt(2)
+meas ac f3db when mid_gain=corner_gain fall=1
+let tau_ns = 1e9/(2*pi*f3db)
+echo "gain_ac = $&gain_ac"
+echo "edge_gain_ac = $&edge_gain_ac"
+echo "tau_ns = $&tau_ns"
+.endc

@@ -1,0 +1,18 @@
+* lahflash6 full-scale ramp at fclk
+.param fclk=80e6
+.include tb/converter.inc
+.include tb/staircase.inc
+.param tstop={(nwarm + ngroups*nconv + 3)*tclk}
+.include tb/operating_point.inc
+
+.save v(op_vds_a0) v(op_vds_b0) v(op_vds_a31) v(op_vds_b31) v(op_tail_a0) v(op_tail_b0)
++ v(op_tail_a31) v(op_tail_b31) v(op_cm0) v(op_cm31)
+.save v(clk) v(srcp) v(srcn) v(vrefh) v(vrefl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.tran 100p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ramp.txt v(clk) v(srcp) v(srcn) v(vrefh) v(vrefl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.endc
