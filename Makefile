@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/encoder.sv rtl/encoder_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv test signoff check ramp clean
+.PHONY: all rtl venv test signoff check ramp supply-rails clean
 
 all: rtl venv
 
@@ -44,6 +44,13 @@ check: test signoff
 # RAMP AT TYPICAL
 ramp: rtl venv
 	signoff sim signoff/lahflash6.toml ramp --corner typ_1p20V_27C --at fclk=80e6
+
+# SUPPLY NOISE ON EACH RAIL ALONE
+# Four passes a segment, twice the CI supply bench. Results go in doc/design_notes.rst.
+CORNER ?= typ_1p20V_27C
+
+supply-rails: rtl venv
+	signoff sim signoff/lahflash6.toml supply_rails --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

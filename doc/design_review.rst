@@ -50,8 +50,8 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
      - serious
      - Ideal thresholds come from the reference pin voltages of the same run,
        since the converter is ratiometric to its pins.
-     - lahflash6.quantiser and its test with a known ladder drop, the agreement
-       bench once the model exists
+     - ideal codes in lahflash6/conversion.py and its test with a known ladder
+       drop (tests/test_ramp.py); the agreement bench once the model exists
    * - R5
      - The full converter ramp takes 22 to 40 minutes, and the supply bench as
        two whole ramps took longer than the CI job limit.
@@ -59,7 +59,8 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
      - The supply row runs as two halves of the ramp. Offsets come from
        bisection on held levels. The ramp's run time is measured and each
        bench's time limit set to twice its own.
-     - measured run times in README and the closing record of each landing
+     - measured run times in doc/design_notes.rst, supply bench run as two
+       segments
    * - R6
      - rppd contacts add 35 ohm um at each end, so a half segment drawn at half
        length is 42.5 ohm instead of 25 and moves preamp 0's reference by 0.66

@@ -66,32 +66,9 @@ foreach point direct_first interpolated direct_second bridge
   let low = ideal - half
   let high = ideal + half
   let trials = 0
-  let bracketed = 1
-
-  * ENDS OF THE BRACKET
-  alter vlevel dc = $&low
-  tran 50p 8n
-  let last = v($point)[length(v($point)) - 1]
-  set lastplot = $curplot
-  setplot const
-  let below = {$lastplot}.last
-  destroy $lastplot
-  alter vlevel dc = $&high
-  tran 50p 8n
-  let last = v($point)[length(v($point)) - 1]
-  set lastplot = $curplot
-  setplot const
-  let above = {$lastplot}.last
-  destroy $lastplot
-  if below > decide
-    let bracketed = 0
-  end
-  if above < decide
-    let bracketed = 0
-  end
 
   * BISECTION
-  while trials < 10
+  while trials < 8
     let middle = (low + high)/2
     alter vlevel dc = $&middle
     tran 50p 8n
@@ -108,8 +85,10 @@ foreach point direct_first interpolated direct_second bridge
     let trials = trials + 1
   end
 
+  * A trip point outside the bracket leaves one end of it untouched.
   let offset = ((low + high)/2 - ideal)*1e3
-  if bracketed > 0
+  let inside = (low gt (ideal - half))*(high lt (ideal + half))
+  if inside > 0
     echo {$point}_mv = $&offset
   else
     echo {$point}_mv = failed

@@ -15,4 +15,28 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata ramp.txt v(clk) v(srcp) v(srcn) v(vrefh) v(vrefl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+
+* OPERATING POINT FIGURES
+* .meas over the whole ramp took longer than the ramp itself, so the worst
+* values are taken with vecmin.
+let preamp0_pair_a_vds_v = vecmin(v(op_vds_a0))
+let preamp0_pair_b_vds_v = vecmin(v(op_vds_b0))
+let preamp31_pair_a_vds_v = vecmin(v(op_vds_a31))
+let preamp31_pair_b_vds_v = vecmin(v(op_vds_b31))
+let preamp0_tail_a_vds_v = vecmin(v(op_tail_a0))
+let preamp0_tail_b_vds_v = vecmin(v(op_tail_b0))
+let preamp31_tail_a_vds_v = vecmin(v(op_tail_a31))
+let preamp31_tail_b_vds_v = vecmin(v(op_tail_b31))
+let preamp0_outcm_min_v = vecmin(v(op_cm0))
+let preamp31_outcm_min_v = vecmin(v(op_cm31))
+echo "preamp0_pair_a_vds_v = $&preamp0_pair_a_vds_v"
+echo "preamp0_pair_b_vds_v = $&preamp0_pair_b_vds_v"
+echo "preamp31_pair_a_vds_v = $&preamp31_pair_a_vds_v"
+echo "preamp31_pair_b_vds_v = $&preamp31_pair_b_vds_v"
+echo "preamp0_tail_a_vds_v = $&preamp0_tail_a_vds_v"
+echo "preamp0_tail_b_vds_v = $&preamp0_tail_b_vds_v"
+echo "preamp31_tail_a_vds_v = $&preamp31_tail_a_vds_v"
+echo "preamp31_tail_b_vds_v = $&preamp31_tail_b_vds_v"
+echo "preamp0_outcm_min_v = $&preamp0_outcm_min_v"
+echo "preamp31_outcm_min_v = $&preamp31_outcm_min_v"
 .endc

@@ -1,5 +1,6 @@
 * bias loop start-up from a supply ramp with the whole preamp array as load
 
+.include cells/ladder.spice
 .include cells/preamp.spice
 .include cells/bias.spice
 
@@ -15,39 +16,7 @@ rrefl refl vrefl 10
 ibias 0 ibias pwl(0 0 1u 20u)
 
 * LADDER
-rh vrefh t31 25
-r31 t31 t30 50
-r30 t30 t29 50
-r29 t29 t28 50
-r28 t28 t27 50
-r27 t27 t26 50
-r26 t26 t25 50
-r25 t25 t24 50
-r24 t24 t23 50
-r23 t23 t22 50
-r22 t22 t21 50
-r21 t21 t20 50
-r20 t20 t19 50
-r19 t19 t18 50
-r18 t18 t17 50
-r17 t17 t16 50
-r16 t16 t15 50
-r15 t15 t14 50
-r14 t14 t13 50
-r13 t13 t12 50
-r12 t12 t11 50
-r11 t11 t10 50
-r10 t10 t9 50
-r9 t9 t8 50
-r8 t8 t7 50
-r7 t7 t6 50
-r6 t6 t5 50
-r5 t5 t4 50
-r4 t4 t3 50
-r3 t3 t2 50
-r2 t2 t1 50
-r1 t1 t0 50
-rl t0 vrefl 25
+xladder vrefh vrefl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vssa ladder
 
 * INPUTS AT MID-SCALE
 vin in 0 pwl(0 0 1u 0.8)

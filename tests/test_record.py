@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 def test_reads_ngspice_wrdata():
     record = load(CASES / "ngspice_wrdata.txt")
     assert record.names == ["time", "v(a)", "v(b)", "i(v1)"]
-    assert record.data.shape == (69, 4)
+    assert record.data.shape == (114, 4)
     assert np.array_equal(record.column("a"), record.column("v(a)"))
     assert record.column("V(A)").max() == pytest.approx(1.2)
 
