@@ -77,14 +77,13 @@ of the ladder. It now prints only saved nodes and uses the ladder cell itself.
 Preamp DC sweep at fast
 -----------------------
 
-At the fast corner the preamp bench's operating point is normal (output common
-mode 1.03 V), but its DC sweep of the input, which solves each point afresh,
-lands on a second solution with both outputs at vdda, and the printed DC gain is
-zero. The AC gain from the normal operating point is 7.0 and the start-up bench
-settles from a supply ramp at every corner, so the converter's own runs do not
-sit in that state. Whether the second solution is a stable state of the bias loop
-has not been shown either way. The row stays pending until a transient from that
-state shows whether the loop recovers.
+At the fast corner the preamp bench's operating point was normal (output common
+mode 1.03 V), but its DC sweep of the input printed a gain of zero with both outputs
+at vdda. Printing the bias nodes showed vbp at 1.99 V and the reference load at
+2.0 V with a 1.32 V supply, so the sweep had accepted a first point that is no
+solution of the circuit and carried it through. The bench now takes an operating
+point of its own at each of the five input levels, as the first one was. The gain
+at fast is 6.84, and the typical figure is unchanged (8.60).
 
 Latch decision time at slow
 ---------------------------
@@ -93,3 +92,101 @@ The latch bench gives 0.67 ns at typical and 0.55 ns at fast, but 1.05 ns at the
 slow corner against the plan's 1 ns for a 1 mV input. The second-stage tail and the
 release devices are minimum size. The row stays pending, and the latch will be
 resized together with its offset.
+
+Operating-point measures in the ramp
+------------------------------------
+
+The first ramp printed the operating point of preamps 0 and 31 with ten ``.meas``
+statements over the whole run. The transient at typical finished and wrote its
+record after 49 minutes, and ngspice was still inside the measures 25 minutes later,
+when we stopped it. A nine-conversion cut spent three minutes on the same measures.
+The probes now read high until warm-up is over and the ramp takes the smallest value
+of each with ``vecmin``, which costs nothing.
+
+Supply bench length
+-------------------
+
+With a quiet pass and three noisy passes (both rails in phase, vdda alone, vssa
+alone) each supply run is 274 conversions, twice the ramp. Six such runs would have
+taken about 600 of the 950 CPU-minutes of a sign-off run, more than 120 minutes on
+eight cores. The CI bench (``tb/supply.sp``) now holds the quiet pass and the
+in-phase pass, 140 conversions like the ramp. The rail-alone passes are in
+``tb/supply_rails.sp``, run by ``make supply-rails CORNER=...``, and their results
+are kept below.
+
+Each rail alone at typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lahflash6.toml supply --corner typ_1p20V_27C`` with the
+four-pass deck now kept as ``tb/supply_rails.sp`` (schematic, 2026-12-22). Codes
+moved against the quiet pass of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - In phase
+     - vdda alone
+     - vssa alone
+   * - 1 (lower half)
+     - 2 codes by 1 LSB
+     - 1 code by 1 LSB
+     - none
+   * - 2 (upper half)
+     - 1 code by 1 LSB
+     - 1 code by 1 LSB
+     - 1 code by 1 LSB
+
+No code moved by more than 1 LSB, which meets the specification's limit but leaves
+no margin. The slow and fast corners have not been run with the rail-alone passes.
+
+Run times
+---------
+
+Wall times of single runs on one ngspice thread each, while eight to ten such runs
+shared the machine's eight cores (schematic, 2026-12-22, KLU and ``reltol=3e-4``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Conversions
+     - Typical
+     - Slow
+     - Fast
+   * - ramp
+     - 138
+     - 49.3 min
+     - 54.7 min
+     - 44.7 min
+   * - supply, four passes
+     - 274
+     - 99.7 min
+     - not run
+     - not run
+   * - step
+     - 27
+     - 10.2 min
+     - 10.2 min
+     - 8.5 min
+   * - power
+     - 53
+     - 20.0 min
+     - not run
+     - not run
+   * - latch
+     - 12
+     - 2.8 min
+     - 3.0 min
+     - 2.8 min
+
+The ramp takes more than 40 minutes at typical and slow. The converter holds about
+2,500 PSP transistors, of which 2,100 are in the 63 latches, and a conversion
+needs about 385 time points. Of the time points that ngspice reported in a
+nine-conversion cut of the ramp, 47 % fall in the 1.5 ns after the sampling edge,
+where all 63 latches regenerate, and 35 % in the 1.5 ns after the rising edge,
+where they precharge, the RS latches hold and the input steps. The remaining 9.5 ns
+of the period take 18 %. Each time point costs about 60 ms, nearly all of it in
+device evaluation. Each bench's time limit in ``signoff/lahflash6.toml`` is twice
+its longest measured run, and the two-pass supply bench takes the ramp's, since it
+has the same number of conversions.

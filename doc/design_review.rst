@@ -94,10 +94,11 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
        on vdda alone appears across the bleeds' source-gate voltage while the
        loop is still settling, and moves the load current.
      - serious
-     - Each supply run holds a quiet pass and three noisy passes of the same
-       levels: both rails in phase, vdda alone and vssa alone. The largest
-       shift of all three is the figure.
-     - supply bench, segments 1 and 2
+     - A second supply bench adds a pass with the square wave on vdda alone and
+       one on vssa alone, after the quiet and in-phase passes, in both segments.
+       It is twice as long as the CI supply bench, so it runs as a make target.
+     - supply_rails bench (make supply-rails), run at typical; slow and fast
+       are on the pending list
    * - S2
      - At 20.2 MHz the noise edges walk only 8.3 ns through the 12.5 ns clock
        period in each half ramp, so a 4.2 ns window before sampling is never

@@ -70,16 +70,37 @@ echo "pair_source_mid_v = $&pair_source_mid_v"
 echo "vbp_v = $&vbp_v"
 
 * DC TRANSFER
-dc vdm -31.25m 31.25m 1.953125m
-let diff = v(outp)-v(outn)
-meas dc d_m2 find diff at=-15.625m
-meas dc d_m1 find diff at=-7.8125m
-meas dc d_0 find diff at=0
-meas dc d_p1 find diff at=7.8125m
-meas dc d_p2 find diff at=15.625m
-meas dc p_m1 find v(outp) at=-7.8125m
-meas dc p_0 find v(outp) at=0
-meas dc p_p1 find v(outp) at=7.8125m
+* Each input level gets an operating point of its own. A DC sweep at the fast
+* corner accepted a first point with vbp near 2 V, above the supply, and carried it
+* through the sweep.
+set lastplot = $curplot
+setplot const
+let levels = (vector(5) - 2)*7.8125m
+let diffs = levels*0
+let tops = levels*0
+let index = 0
+while index < 5
+  let level = levels[index]
+  alter vdm dc = $&level
+  op
+  let diff_op = v(outp)-v(outn)
+  let top_op = v(outp)
+  set lastplot = $curplot
+  setplot const
+  let diffs[index] = {$lastplot}.diff_op
+  let tops[index] = {$lastplot}.top_op
+  destroy $lastplot
+  let index = index + 1
+end
+alter vdm dc = 0
+let d_m2 = diffs[0]
+let d_m1 = diffs[1]
+let d_0 = diffs[2]
+let d_p1 = diffs[3]
+let d_p2 = diffs[4]
+let p_m1 = tops[1]
+let p_0 = tops[2]
+let p_p1 = tops[3]
 let gain = (d_p1-d_m1)/15.625m
 let linearity_2lsb_pct = 100*((d_p2-d_m2)/(2*(d_p1-d_m1))-1)
 let single_ended_asymmetry_pct = 100*((p_p1-p_0)/(p_0-p_m1)-1)
