@@ -29,8 +29,9 @@ Offset bench
   bracket and the pin LSB with them, so no trip point was found. Results are now
   copied into the constants plot and only each trial's own plot is dropped.
 * One sample of 30 at typical had its second direct point outside the ±8 mV
-  bracket and reported ``failed``. The bracket is now ±16 mV with eight bisection
-  steps, which leaves the trip point within ±63 µV, far below the 2 mV limit on σ.
+  bracket and reported ``failed``. The bracket went to ±16 mV, and after the
+  sign-off run at fast gave σ near 7 mV with seven samples outside ±16 mV, to
+  ±32 mV with nine bisection steps, which leaves the trip point within ±63 µV.
   The two runs at the ends of the bracket were dropped, since a trip point outside
   it leaves one end of the final interval untouched, which the bench reports as
   ``failed``.
@@ -42,22 +43,51 @@ Offset bench
 Offset above the limit
 ----------------------
 
-The first offset run at typical (30 samples, ±8 mV bracket) gave σ of 2.71 mV at
-the first direct point, 2.82 mV at the interpolated point and 2.61 mV at the bridge
-latch, against the specification's 2 mV and our 1.5 mV target. Mismatch runs of
-the preamp alone, made while it was sized, gave 1.4 to 1.8 mV over the corners.
-If the two terms add in power, about 2.2 mV comes from the latch through the
-preamp gain of 8.6, which would put the latch's own σ near 19 mV at its input,
-five times its 3.5 mV budget. We have not yet run the latch alone with mismatch.
+The sign-off run of 2026-12-22 (30 samples a corner, ±16 mV bracket, schematic)
+gave these σ against the specification's 2 mV and our 1.5 mV target:
 
-* Likely cause: the second stage of the latch is built from minimum devices
-  (1 µm / 0.13 µm). Its release devices and cross-coupled pair see the first
-  stage's small differential voltage at the moment of release, so their threshold
-  mismatch reaches the input with little gain.
-* Fix: not done in this cut. The rows stay pending with their figures. The next
-  step is to size the release and cross-coupled devices for matching and to give
-  the first stage more gain before release, then to trim the preamp's load
-  devices, which the preamp bench shows are the second term.
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Typical
+     - Slow
+     - Fast
+   * - first direct, D_0
+     - 2.76 mV
+     - 2.14 mV
+     - 7.01 mV
+   * - interpolated, I_0
+     - 2.89 mV
+     - 1.76 mV
+     - 7.03 mV (26 samples)
+   * - second direct, D_1
+     - 3.24 mV
+     - 2.12 mV
+     - 6.74 mV (27 samples)
+   * - bridge latch, I_1
+     - 2.67 mV
+     - 1.96 mV
+     - 7.43 mV (29 samples)
+
+At fast the missing samples had trip points outside the bracket, so the σ there is
+an underestimate.
+
+A by-hand mismatch run of the latch alone, outside the benches, found the cause: 30
+seeds at typical, real clock phases from the clock driver, inputs at 0.8 V common
+mode through 10 kohm, and a bisection over ±120 mV gave σ = 24.7 mV at the latch
+input, seven times its 3.5 mV budget. Through the preamp gain of 8.6 that is about
+2.9 mV at the converter input, as large as the whole measured figure, so the latch
+dominates and the preamp's own share is small.
+
+* Cause: the latch's second stage is built from minimum devices (1 µm / 0.13 µm),
+  and its release devices and cross-coupled pair see only the first stage's small
+  differential voltage at the moment of release, so their threshold mismatch
+  reaches the input with little gain. The first-stage pair itself is 4 µm².
+* Fix: not done in this cut, and the rows stay pending with their figures. The
+  latch needs about seven times less σ, which takes more first-stage gain before
+  release and larger release and cross-coupled devices, checked against the
+  decision time, which is already 1.05 ns at slow.
 
 Clock driver edges
 ------------------

@@ -59,7 +59,7 @@ let lsb = {$lastplot}.lsb_op
 let decide = {$lastplot}.decide_op
 destroy $lastplot
 compose thresholds values 1 2 3 4
-let half = 16m
+let half = 32m
 let figure = 0
 foreach point direct_first interpolated direct_second bridge
   let ideal = (thresholds[figure] - 32)*lsb
@@ -68,7 +68,7 @@ foreach point direct_first interpolated direct_second bridge
   let trials = 0
 
   * BISECTION
-  while trials < 8
+  while trials < 9
     let middle = (low + high)/2
     alter vlevel dc = $&middle
     tran 50p 8n

@@ -59,7 +59,41 @@ cross halfway between the two references.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, in the sign-off
+run `signoff run signoff/lahflash6.toml` of 2026-12-22 (CI on a clean clone), unless
+the Run column names another. Nothing is drawn or extracted yet. Rows marked pending
+are on `signoff/pending`.
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| Ramp, largest error against the ideal quantiser | ≤ 1 LSB | 1 | 1 | 1 | ramp |
+| Ramp, missing codes | 0 | 0 | 0 | 0 | ramp |
+| Ramp, code reversals | 0 | 0 | 0 | 0 | ramp |
+| Ramp at 100 MS/s, missing codes (stretch) | 0 | 0 | | | ramp, fclk = 100 MHz |
+| Supply noise in phase, largest code move | ≤ 1 LSB | 1 | 1 | 1 | supply, both segments |
+| Supply noise on each rail alone, largest code move | ≤ 1 LSB | 1 | not run | not run | supply_rails, by hand |
+| Step, error of the second conversion | ≤ 1 LSB | 0 | 1 | 0 | step |
+| Analog power at 80 MS/s | ≤ 12 mW | 7.50 | | | power |
+| Offset σ, first direct point (pending) | ≤ 2 mV | 2.76 | 2.14 | 7.01 | offset, 30 samples |
+| Offset σ, interpolated point (pending) | ≤ 2 mV | 2.89 | 1.76 | 7.03 | offset, 30 samples |
+| Offset σ, second direct point (pending) | ≤ 2 mV | 3.24 | 2.12 | 6.74 | offset, 30 samples |
+| Bias loop phase margin | ≥ 60° | 70.0 | 77.2 | 67.0 | loop |
+| Bias loop start-up to 5 mV | ≤ 2000 ns | 642 | 529 | 773 | startup |
+| SNDR (model, pending) | ≥ 33 dB | | | | model not built |
+| Preamp gain at mid-scale | ≥ 6 | 8.60 | 8.54 | 6.84 | preamp, by hand after the fix of its DC transfer |
+| Preamp gain at the top of the range | ≥ 6 | 8.35 | 7.35 | 6.94 | preamp |
+| Preamp time constant | ≤ 2.5 ns | 2.35 | 1.96 | 2.30 | preamp |
+| Latch decision for 1 mV (pending) | ≤ 1 ns | 0.67 | 1.05 | 0.55 | latch |
+| Slowest clock phase edge (pending) | ≤ 100 ps | 92 | 121 | 79 | clockgen |
+| Clock phase skew across the array | ≤ 20 ps | 5.7 | 5.2 | 6.6 | clockgen |
+| Largest ladder tap error | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder, by hand |
+
+The ramp also prints the operating point of both pairs of preamps 0 and 31. At
+typical the smallest drain-source voltage of an input device over the ramp is
+0.146 V, the smallest tail drain voltage 0.284 V and the lowest output common mode
+0.794 V. The whole sign-off run took 111 minutes on eight cores. Run times of each
+bench and the design failures met on the way are in `doc/design_notes.rst`, and the
+review findings with the runs that cover them in `doc/design_review.rst`.
 
 ## Set-up and use
 
