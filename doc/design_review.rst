@@ -43,7 +43,7 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
      - Input devices in moderate inversion and a load that lifts the output
        common mode to about vdda - 0.45 V.
      - operating point of both pairs of preamps 0 and 31 printed by the ramp
-       bench at every corner, and the crossing runs
+       bench at every corner; the crossing runs are still pending
    * - R4
      - 10 ohm at each reference pin shrinks every reference by about 1.2 %, so
        an ideal-ladder model reads 22 of 132 ramp levels one code off.
