@@ -70,8 +70,13 @@ gave these σ against the specification's 2 mV and our 1.5 mV target:
      - 1.96 mV
      - 7.43 mV (29 samples)
 
-At fast the missing samples had trip points outside the bracket, so the σ there is
-an underestimate.
+At fast the missing samples had trip points outside the bracket, so the σ there was
+an underestimate. A by-hand run at fast with the ±32 mV bracket
+(``signoff sim ... offset --corner fast_1p32V_85C``) gave 7.01 mV, 9.61 mV (29
+samples, the interpolated point of one sample beyond 32 mV), 9.59 mV and 8.73 mV
+for the four points, and one sample stopped with "timestep too small" at its last
+trial. The fast corner is three times worse than typical, which points at the latch
+once more: its input common mode there is 1.03 V.
 
 A by-hand mismatch run of the latch alone, outside the benches, found the cause: 30
 seeds at typical, real clock phases from the clock driver, inputs at 0.8 V common
