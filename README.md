@@ -74,9 +74,9 @@ are on `signoff/pending`.
 | Supply noise on each rail alone, largest code move | ≤ 1 LSB | 1 | not run | not run | supply_rails, by hand |
 | Step, error of the second conversion | ≤ 1 LSB | 0 | 1 | 0 | step |
 | Analog power at 80 MS/s | ≤ 12 mW | 7.50 | | | power |
-| Offset σ, first direct point (pending) | ≤ 2 mV | 2.76 | 2.14 | 7.01 | offset, 30 samples |
-| Offset σ, interpolated point (pending) | ≤ 2 mV | 2.89 | 1.76 | 7.03 | offset, 30 samples |
-| Offset σ, second direct point (pending) | ≤ 2 mV | 3.24 | 2.12 | 6.74 | offset, 30 samples |
+| Offset σ, first direct point (pending) | ≤ 2 mV | 2.76 | 2.14 | 7.01 | offset, 30 samples; fast by hand with the ±32 mV bracket |
+| Offset σ, interpolated point (pending) | ≤ 2 mV | 2.89 | 1.76 | 9.61 | offset, 30 samples; fast by hand, 29 samples |
+| Offset σ, second direct point (pending) | ≤ 2 mV | 3.24 | 2.12 | 9.59 | offset, 30 samples; fast by hand |
 | Bias loop phase margin | ≥ 60° | 70.0 | 77.2 | 67.0 | loop |
 | Bias loop start-up to 5 mV | ≤ 2000 ns | 642 | 529 | 773 | startup |
 | SNDR (model, pending) | ≥ 33 dB | | | | model not built |
