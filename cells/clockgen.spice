@@ -1,7 +1,7 @@
 .subckt clockgen clk s sb l lb vdda vssa
 
 * INPUT BUFFER
-xin0n clkb0 clk vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2
+xin0n clkb0 clk vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2   ; small load on the 50 ohm clock pin
 xin0p clkb0 clk vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
 xin1n clk0 clkb0 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2
 xin1p clk0 clkb0 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
@@ -13,7 +13,7 @@ xin1p clk0 clkb0 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
 * complementary inputs, which keeps them aligned without an extra stage.
 xns1 spre clkb0 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2          ; s = clk and not l
 xns2 spre l vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2
-xps1 sx1 clkb0 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
+xps1 sx1 clkb0 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4   ; stacked PMOS, four times the NMOS width
 xps2 spre l sx1 vdda sg13_lv_pmos w=8u l=0.13u ng=4
 xnsb1 sbpre clk0 sbx1 vssa sg13_lv_nmos w=4u l=0.13u ng=2        ; sb = not clk or lb
 xnsb2 sbx1 lb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2

@@ -3,7 +3,7 @@
 * ISOLATION SWITCHES
 * Transmission gates, because the input common mode runs up to 0.9 V with vdda at 1.08 V.
 * Both sides are identical, so their charge injection is common mode.
-xsn_p inp s gp vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xsn_p inp s gp vssa sg13_lv_nmos w=1u l=0.13u ng=1   ; small, to keep kickback and injection low
 xsp_p inp sb gp vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xsn_n inn s gn vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xsp_n inn sb gn vdda sg13_lv_pmos w=1u l=0.13u ng=1
@@ -18,22 +18,22 @@ xpre_b fb l vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 * SECOND STAGE
 * Outputs are held low while fa and fb sit at vdda. The side whose first-stage
 * node falls first is released first and wins.
-xtail2 t2 lb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
-xcp_p op on t2 vdda sg13_lv_pmos w=3u l=0.13u ng=2
+xtail2 t2 lb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2   ; released on lb, after stage one has started
+xcp_p op on t2 vdda sg13_lv_pmos w=3u l=0.13u ng=2   ; minimum length for speed, a likely main offset term
 xcp_n on op t2 vdda sg13_lv_pmos w=3u l=0.13u ng=2
-xcn_p op on vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xcn_p op on vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1   ; weak, only completes the rail
 xcn_n on op vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-xrl_p op fa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xrl_p op fa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1   ; holds op low until fa falls
 xrl_n on fb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 
 * OUTPUT INVERTERS
-xbn_p setb op vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbn_p setb op vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1   ; light load on op
 xbp_p setb op vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xbn_n resetb on vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbp_n resetb on vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
 * NAND RS LATCH
-xqp1 out setb vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1
+xqp1 out setb vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1   ; drives only a logic input
 xqp2 out outb vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1
 xqn1 out setb qa vssa sg13_lv_nmos w=0.8u l=0.13u ng=1
 xqn2 qa outb vssa vssa sg13_lv_nmos w=0.8u l=0.13u ng=1
