@@ -10,7 +10,8 @@ Converter run time
 ------------------
 
 The first full ramp ran with ngspice's default sparse solver and
-``reltol=1e-4``. A five-conversion cut of the step bench took 231 s of CPU, about
+``reltol=1e-4``. In by-hand runs of a five-conversion cut of the step bench at
+typical (schematic), the cut took 231 s of CPU, about
 46 s a conversion, which put the 138-conversion ramp past 90 minutes and the supply
 bench past three hours. Nearly all of the time is spent in the 63 latches (about
 2,100 of the 2,500 PSP devices), which regenerate together every period.
@@ -97,10 +98,11 @@ dominates and the preamp's own share is small.
 Clock driver edges
 ------------------
 
-The clock bench at typical gave a slowest phase edge of 104 ps at the far end of
+The clockgen bench at typical (``signoff sim``, schematic) gave a slowest phase edge of 104 ps at the far end of
 the array (the ``lb`` fall), over the plan's 100 ps. The ``l`` and ``lb`` final
 stages were widened by 30 % and 25 % and their predrivers to match, which gave
-90 ps.
+92 ps at typical and 79 ps at fast in the sign-off run of 2026-12-22, but 121 ps at
+slow, so the row stays pending until the drivers take another step.
 
 Loop bench
 ----------
@@ -112,19 +114,20 @@ of the ladder. It now prints only saved nodes and uses the ladder cell itself.
 Preamp DC sweep at fast
 -----------------------
 
-At the fast corner the preamp bench's operating point was normal (output common
+In the sign-off run of 2026-12-22 (schematic) at the fast corner the preamp bench's operating point was normal (output common
 mode 1.03 V), but its DC sweep of the input printed a gain of zero with both outputs
 at vdda. Printing the bias nodes showed vbp at 1.99 V and the reference load at
 2.0 V with a 1.32 V supply, so the sweep had accepted a first point that is no
 solution of the circuit and carried it through. The bench now takes an operating
 point of its own at each of the five input levels, as the first one was. The gain
-at fast is 6.84, and the typical figure is unchanged (8.60).
+at fast is 6.84, and the typical figure is unchanged (8.60), in by-hand
+``signoff sim`` runs of the mended bench at all three corners.
 
 Latch decision time at slow
 ---------------------------
 
-The latch bench gives 0.67 ns at typical and 0.55 ns at fast, but 1.05 ns at the
-slow corner against the plan's 1 ns for a 1 mV input. The second-stage tail and the
+The latch bench in the sign-off run of 2026-12-22 (schematic) gives 0.67 ns at
+typical and 0.55 ns at fast, but 1.05 ns at the slow corner against the plan's 1 ns for a 1 mV input. The second-stage tail and the
 release devices are minimum size. The row stays pending, and the latch will be
 resized together with its offset.
 
@@ -225,3 +228,20 @@ of the period take 18 %. Each time point costs about 60 ms, nearly all of it in
 device evaluation. Each bench's time limit in ``signoff/lahflash6.toml`` is twice
 its longest measured run, and the two-pass supply bench takes the ramp's, since it
 has the same number of conversions.
+
+Ladder row without a supply
+---------------------------
+
+The sign-off run of 2026-12-22 stopped the ladder row with an error, because the
+ladder deck never uses ``{vdd}`` and the row did not say why. The ladder is a
+resistor string between the reference pins, so the row now gives that as its
+reason. A sign-off run of that row alone then passed at all three corners
+(2.5e-6 to 2.6e-6 LSB, schematic).
+
+Post-processing arguments
+-------------------------
+
+The first supply and power entries in the sign-off configuration passed arguments
+that their measurements do not take (``--skip``), so each run would have ended in a
+usage error. They now give the first sampling time with ``--start`` and the power
+pins with ``--pair``, quoted because the column names hold parentheses.
