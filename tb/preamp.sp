@@ -2,9 +2,11 @@
 
 .include cells/preamp.spice
 .include cells/bias.spice
+.include cells/latch.spice
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
+vtrack track 0 {vdd}
 vssa vssa 0 0
 vrefl refl 0 0.675
 rrefl refl vrefl 10
@@ -12,6 +14,10 @@ ibias 0 ibias 20u
 xbias ibias vrefl vbn vbp vdda vssa bias
 cvbp vbp vdda 24p     ; bleed gates of the other 30 preamps and strap, estimate
 cvbn vbn vssa 60p     ; tail gates of the other 30 preamps and strap, estimate
+
+* LATCH LOADS
+* Each output carries two latch inputs, held in track as they are while the
+* preamp settles: switches closed, first stage precharged.
 
 * MID-SCALE PREAMP
 * Both references at 0.8 V, so the threshold is at zero differential input.
@@ -25,8 +31,10 @@ vrmid refmid 0 0.8
 rrp refmid rpmid 100
 rrn refmid rnmid 100
 xmid inp inn rpmid rnmid outp outn vbn vbp vdda vssa preamp
-clp outp 0 35f   ; two latch inputs behind switches and wire, estimate
-cln outn 0 35f   ; two latch inputs behind switches and wire, estimate
+xload_d outp outn track 0 0 track lload_d lloadb_d vdda vssa latch
+xload_i outp outn track 0 0 track lload_i lloadb_i vdda vssa latch
+clp outp 0 6f   ; output strap, estimate
+cln outn 0 6f   ; output strap, estimate
 
 * FULL-RANGE PREAMP
 * Pair A balanced at the top of the input range and pair B at the bottom.
@@ -39,8 +47,10 @@ rbn botsrc botin 200
 rtr top topref 100
 rbr bot botref 100
 xedge topin botin topref botref edgep edgen vbn vbp vdda vssa preamp
-cep edgep 0 35f   ; latch inputs and wire, estimate
-cen edgen 0 35f   ; latch inputs and wire, estimate
+xload_edge_d edgep edgen track 0 0 track eload_d eloadb_d vdda vssa latch
+xload_edge_i edgep edgen track 0 0 track eload_i eloadb_i vdda vssa latch
+cep edgep 0 6f   ; output strap, estimate
+cen edgen 0 6f   ; output strap, estimate
 
 * THERMAL VOLTAGE
 bthermal thermal 0 v=8.617e-5*(temper+273.15)
