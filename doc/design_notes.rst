@@ -245,3 +245,112 @@ The first supply and power entries in the sign-off configuration passed argument
 that their measurements do not take (``--skip``), so each run would have ended in a
 usage error. They now give the first sampling time with ``--start`` and the power
 pins with ``--pair``, quoted because the column names hold parentheses.
+
+Latch offset
+------------
+
+The first latch put its offset at 17 to 70 mV at its input, set by the second
+stage. We rebuilt it to the plan's 3.5 mV and found two causes on the way. Each
+figure below is from the schematic latch alone, in ``tb/latch_offset.sp`` (15 kohm
+and 40 fF a side, phases from the clock driver), with 30 seeds of the kit's
+mismatch models, run directly in ngspice while designing and by ``signoff sim``
+for the final figures.
+
+* Floating input gates. Once the isolation switches open, the input gates hold
+  their charge, and their capacitance is nearly all to the pair's own channel.
+  When the first-stage tail fires, the source falls by 0.5 V or more and the gates
+  follow it down, so the pair can draw little more inversion charge than it held
+  in track. A pair that is off in track (its source floats above the gate) starves
+  at 0.6 V common mode: at slow the first stage never reached the release level
+  within 3 ns. Closing the switches later instead passes the firing current
+  through them, and their resistance mismatch then added 1 to 2.3 mV.
+* Minimum-length second stage. The 2 nm length mismatch of the kit is not scaled
+  by area, and at 0.13 to 0.33 um it moved the trip point by 0.6 to 1.4 mV a
+  device. Gate-source sensitivity runs (one device shifted at a time) showed the
+  cross-coupled PMOS and the release devices at 1 to 3.6 mV each in the first
+  cut's topology.
+* Fix: a trickle tail (0.15/4 um, gate at vdda, 3 to 6 uA) keeps the pair just
+  inside weak inversion in track, the input pair is 6/0.8 um, the release devices
+  5/0.45 um and the cross-coupled PMOS 5/0.4 um. The second stage's outputs rise
+  on a decision, so they drive a NOR RS latch directly and the four output
+  inverters went, leaving 25 devices.
+* A stronger trickle (0.3/1 um) gave 3.1/3.0/3.5 mV and 1.5 ns at slow, but loaded
+  each preamp output with 26 fF a latch and drew 41 uA a latch at typical, so we
+  kept the weak one.
+
+.. list-table:: Latch offset sigma at its input, 30 samples (``signoff sim ... latch_offset``, schematic)
+   :header-rows: 1
+
+   * - Common mode
+     - Typical
+     - Slow
+     - Fast
+   * - 0.6 V
+     - 2.86 mV
+     - 2.80 mV
+     - 3.00 mV
+   * - 0.85 V
+     - 3.04 mV
+     - 2.93 mV
+     - 3.21 mV
+   * - 1.07 V
+     - 3.25 mV
+     - 3.18 mV
+     - 3.42 mV
+
+The rows hold each corner at its own common mode (0.6 V slow, 0.85 V typical,
+1.07 V fast). The other six cells are the range ends, run once outside CI.
+
+Latch decision time
+-------------------
+
+The offset fix costs speed. With its gates floating, the first stage runs on the
+trickle's charge, and the release devices wait for a 0.45 V fall. The latch bench
+(``signoff sim``, schematic) gives 2.6 to 2.7 ns at typical and fast and 3.09 ns at
+slow for 1 mV against the plan's 1 ns, all of it at the 0.6 V common mode (1.4 to
+1.8 ns at 0.9 V). The row stays pending. These were the three attempts, each with
+the latch offset bench and a two-conversion decision bench at slow and 0.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Sigma at fast, 1.07 V
+     - Decision at slow, 0.6 V
+     - Input load at typical
+   * - first cut, minimum second stage
+     - 70 mV
+     - 0.95 ns
+     - 13.4 fF
+   * - strong trickle, 0.3/1 um
+     - 3.5 mV
+     - 1.53 ns
+     - 26.4 fF
+   * - final, weak trickle
+     - 3.42 mV
+     - 3.1 ns
+     - 20.1 fF at fast
+
+A decision within 1 ns at slow needs either the first cut's early release, whose
+second stage then sets the offset, or more charge on the gates at the sampling
+instant, which loads the preamp. A converter level sits at least a quarter LSB
+from a threshold, about 15 mV at the latch input, which the latch decides in
+under 2 ns at every corner in the same bench, within the 6.25 ns hold phase.
+
+Preamp load and time constant
+-----------------------------
+
+The preamp bench loaded each output with a 35 fF estimate. It now carries two
+real latches held in track, which is what the preamp drives while it settles.
+The new latch is 18 to 20 fF at its input (AC at the track operating point), and
+with it the time constant rose to 2.53 ns at typical against the plan's 2.5 ns.
+We cut the cross-coupled loads from 8.4 to 8.0 um, which trades about 4 % of gain
+for the same share of bandwidth: 2.37 to 2.46 ns and a gain of 6.59 to 8.10
+(``signoff sim ... preamp`` at the three corners, schematic).
+
+Clock driver edges
+~~~~~~~~~~~~~~~~~~
+
+The final stages of s, sb, l and lb and their predrivers were widened by 30 to
+50 %. The slowest edge at slow is now 96.6 ps (``signoff sim ... clockgen``,
+schematic, with the new latch as load), and the skew stays at 5.4 to 6.0 ps.
