@@ -42,15 +42,19 @@ signoff: rtl venv
 check: test signoff
 
 # RAMP AT TYPICAL
+# Both segments with the quiet and the in-phase pass. fclk and passes are given so
+# that the 100 MS/s row does not add runs of its own.
+RAMP_AT := --at fclk=80e6 --at segment=1,2
+
 ramp: rtl venv
-	signoff sim signoff/lahflash6.toml ramp --corner typ_1p20V_27C --at fclk=80e6
+	signoff sim signoff/lahflash6.toml ramp --corner typ_1p20V_27C $(RAMP_AT) --at passes=2
 
 # SUPPLY NOISE ON EACH RAIL ALONE
-# Four passes a segment, twice the CI supply bench. Results go in doc/design_notes.rst.
+# Both segments with all four passes, about twice the ramp. Results go in doc/design_notes.rst.
 CORNER ?= typ_1p20V_27C
 
 supply-rails: rtl venv
-	signoff sim signoff/lahflash6.toml supply_rails --corner $(CORNER)
+	signoff sim signoff/lahflash6.toml ramp --corner $(CORNER) $(RAMP_AT) --at passes=4 --out build/signoff/supply_rails_$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -245,3 +245,79 @@ The first supply and power entries in the sign-off configuration passed argument
 that their measurements do not take (``--skip``), so each run would have ended in a
 usage error. They now give the first sampling time with ``--start`` and the power
 pins with ``--pair``, quoted because the column names hold parentheses.
+
+Converter bench
+---------------
+
+The ramp, the two supply halves and the power bench converted the same levels at
+each corner, four runs of up to 55 minutes a corner. They are now one bench,
+``tb/ramp.sp``, which converts one segment of 67 levels a run, quiet in pass 1 and
+with 30 mVpp on vdda and vssa in phase in pass 2. The rows give ``segment`` and, for
+the 100 MS/s row, ``passes`` in their ``at``, and signoff passes both to the post
+script as ``SIGNOFF_SEGMENT`` and ``SIGNOFF_PASSES``. The post script
+(``python3 -m lahflash6.ramp``) checks that the record holds the conversions of that
+segment and number of passes, each at its level, before it judges anything. Power is
+taken over the 68 whole periods between the first and the last sampling edge of the
+quiet pass, since the next pass's noise starts half a period after that last edge.
+The operating-point probes now read the quiet pass only.
+
+* A staircase source that followed ``v(vrefh) - v(vrefl)`` directly stopped a
+  five-level cut of segment 2 (typical, schematic) with "timestep too small" at
+  2.36 ns, in both tries. The same cut with a fixed LSB ran past that point, and
+  with the pin span filtered through 1 kohm and 10 pF it ran to the end. The span is
+  now filtered, and the full runs put every level within 0.01 pin LSB of its place.
+* In the first cut of segment 1 the first held conversion of pass 2 sat at
+  -30.25 LSB, a level past the end of that cut's staircase, and not at the pass's
+  first level. ngspice computes the conversion's step within the run as 7 less
+  1e-15, so ``floor`` of its quotient by the pass length gave 0. The post script's
+  level check stopped the run. The quotient now has half a conversion added.
+* ``signoff sim ... ramp --at segment=1`` alone also runs the 100 MS/s row's point
+  (100 MHz, one pass), because ``--at`` replaces only the names that it gives.
+  ``make ramp`` and ``make supply-rails`` therefore give ``fclk`` and ``passes`` as well.
+
+Both segments at typical
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lahflash6.toml ramp --corner typ_1p20V_27C -j 1 --at fclk=80e6
+--at passes=2 --at segment=N``, one run for each segment, side by side (schematic,
+2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Segment 1
+     - Segment 2
+   * - largest error
+     - 0 LSB
+     - 0 LSB
+   * - missing codes
+     - 0
+     - 0
+   * - code reversals
+     - 0
+     - 0
+   * - largest code move, noise in phase
+     - 0 LSB
+     - 0 LSB
+   * - analog power
+     - 7.478 mW
+     - 7.487 mW
+   * - wall time
+     - 47.0 min
+     - 47.2 min
+
+No code moved under noise. The first cut's supply bench had moved codes by 1 LSB in
+both segments, and those of segment 2 came from the jump back to the start of the
+staircase, which the two held conversions now absorb. Power agrees with the sine
+bench's 7.50 mW. Each run is 144 conversions, 146 periods with the two for the code
+latency, and took 47 minutes on the shared machine at a load average of 3 to 7. The bench's time limit is 95 minutes, twice the longer run. ngspice
+printed "XSPICE time is behind vtime" once in segment 1, at 325 ns, 45 fs apart. The
+codes there match the ideal ones.
+
+Cuts of the same deck with 5 levels in place of 67 (typical, schematic) ran as
+follows. Segments 1 and 2 with two passes took 7.5 minutes side by side, segment 2
+with four passes 12.3 minutes, and segment 1 at 100 MHz with one pass 5.2 minutes.
+All of them gave no error, no missing code and no code move. In the four-pass cut
+vdda alone carried 34 mVpp in pass 3 and vssa alone in pass 4, against 4.6 mVpp quiet.
+The rail-alone passes have not been run with the full segments.

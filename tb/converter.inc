@@ -15,19 +15,23 @@
 .param lsb={0.25/32}
 .param tedge=0.5n
 .param tlead=1n
-.param first=0 nconv=132 ngroups=1 nwarm=6
+
+* PASSES
+* Warm-up conversions, then passes of nhold + nconv conversions. A pass starts at
+* the rising clk edge of its first conversion. Decks set these after this file.
+.param nwarm=6 nhold=0 nconv=1 passes=1
+.func pass_start(p) {(nwarm + (p - 1)*(nhold + nconv))*tclk}
 
 * SUPPLIES
-* The square waves run from the start, asynchronous to the clock. A rail carries its
-* wave only in the conversion groups named by its flags (group 0 is the first pass
-* of the staircase), faded in and out over 1 ns so that no source jumps.
+* The square wave runs from the start, asynchronous to the clock. Pass 1 is quiet,
+* pass 2 puts the wave on vdda and vssa in phase, pass 3 on vdda alone and pass 4 on
+* vssa alone. It fades in and out over 1 ns at the ends of its pass, so that no
+* source jumps and the last latch decision of a pass sees only that pass's noise.
 .param noise=0 fnoise=20.4e6
-.param dd1=0 dd2=0 dd3=0 ss1=0 ss2=0 ss3=0
-.func group_start(g) {(nwarm + g*nconv - 0.5)*tclk + tlead}
 .func ramp1n(t) {max(0, min(1, t/1n))}
-.func window(t, g) {ramp1n(t - group_start(g)) - ramp1n(t - group_start(g + 1))}
-.func gate_dd(t) {dd1*window(t, 1) + dd2*window(t, 2) + dd3*window(t, 3)}
-.func gate_ss(t) {ss1*window(t, 1) + ss2*window(t, 2) + ss3*window(t, 3)}
+.func window(t, p) {p > passes ? 0 : ramp1n(t - pass_start(p)) - ramp1n(t - pass_start(p + 1))}
+.func gate_dd(t) {window(t, 2) + window(t, 3)}
+.func gate_ss(t) {window(t, 2) + window(t, 4)}
 vsquare square 0 pulse(-1 1 0 1n 1n {0.5/fnoise - 1n} {1/fnoise})
 rsquare square 0 1k
 vdda_dc vdda_quiet 0 {vdd}

@@ -1,22 +1,31 @@
-* lahflash6 full-scale ramp at fclk
-.param fclk=80e6
+* lahflash6 converter bench, one segment of the ramp, quiet and under supply noise
+* Segment 1 holds the lower 67 half-LSB levels and segment 2 the upper 67, overlapping
+* by two. Passes 3 and 4 (noise on vdda alone, on vssa alone) are make supply-rails.
+.param fclk=80e6 segment=1
 .include tb/converter.inc
 .include tb/staircase.inc
-.param tstop={(nwarm + ngroups*nconv + 3)*tclk}
+.param passes=2 nconv=67 nhold=2
+.param first={(segment - 1)*(132 - nconv)}  $ segment leads, where signoff looks for it
+.param noise=30m
+.param tstop={(nwarm + passes*(nhold + nconv) + 2)*tclk}
 .include tb/operating_point.inc
 
 .save v(op_vds_a0) v(op_vds_b0) v(op_vds_a31) v(op_vds_b31) v(op_tail_a0) v(op_tail_b0)
 + v(op_tail_a31) v(op_tail_b31) v(op_cm0) v(op_cm31)
-.save v(clk) v(srcp) v(srcn) v(vrefh) v(vrefl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(clk) v(srcp) v(srcn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(vdda) v(vssa) v(vrefh) v(vrefl) v(ibias)
++ i(vsense_dda) i(vsense_ssa) i(vsense_refh) i(vsense_refl) i(vsense_bias)
 .tran 100p {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ramp.txt v(clk) v(srcp) v(srcn) v(vrefh) v(vrefl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+wrdata ramp.txt v(clk) v(srcp) v(srcn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(vdda) v(vssa) v(vrefh) v(vrefl) v(ibias)
++ i(vsense_dda) i(vsense_ssa) i(vsense_refh) i(vsense_refl) i(vsense_bias)
 
-* OPERATING POINT FIGURES
+* OPERATING POINT FIGURES OF THE QUIET PASS
 * .meas over the whole ramp took longer than the ramp itself, so the worst
 * values are taken with vecmin.
 let preamp0_pair_a_vds_v = vecmin(v(op_vds_a0))

@@ -67,3 +67,40 @@ def converter_record(path, levels, codes=None, latency=2, vrefh=0.925, vrefl=0.6
 def ramp_levels(count=132, lsb=0.25 / 32):
     """Half-LSB steps placed a quarter LSB from the thresholds, bottom to top."""
     return (np.arange(count) * 0.5 - 32.25) * lsb
+
+
+def pin_columns(time):
+    """Supplies, reference pins and bias at steady currents, 6.085 mW at the nominal pins."""
+    return {
+        "v(vdda)": np.full_like(time, 1.2),
+        "i(vsense_dda)": np.full_like(time, 5e-3),
+        "v(vssa)": np.zeros_like(time),
+        "i(vsense_ssa)": np.full_like(time, -5e-3),
+        "i(vsense_refh)": np.full_like(time, 0.3e-3),
+        "i(vsense_refl)": np.full_like(time, -0.3e-3),
+        "v(ibias)": np.full_like(time, 0.5),
+        "i(vsense_bias)": np.full_like(time, 20e-6),
+    }
+
+
+def staircase(segment, passes, levels, warm, hold):
+    """Staircase index of each conversion of a ramp run, written out pass by pass."""
+    first = 0 if segment == 1 else 132 - levels
+    indices = [first] * warm
+    for _ in range(passes):
+        indices += [first] * hold + [first + step for step in range(levels)]
+    return indices
+
+
+def ramp_record(path, segment=1, passes=2, levels=12, warm=3, hold=2, codes=None, vrefh=0.925, vrefl=0.675,
+                pins=pin_columns):
+    """Record of a ramp run whose levels sit a quarter of the pin LSB from the pin thresholds."""
+    lsb = (vrefh - vrefl) / 32
+    volts = [(-32.75 + 0.5 * index) * lsb for index in staircase(segment, passes, levels, warm, hold)]
+    return converter_record(path, volts, codes, vrefh=vrefh, vrefl=vrefl, tail=0, extra=pins)
+
+
+def ramp_codes(segment=1, passes=2, levels=12, warm=3, hold=2, vrefh=0.925, vrefl=0.675):
+    lsb = (vrefh - vrefl) / 32
+    return [ideal_reference((-32.75 + 0.5 * index) * lsb, vrefh, vrefl)
+            for index in staircase(segment, passes, levels, warm, hold)]

@@ -1,20 +1,17 @@
 import pytest
 
 from lahflash6.record import load
-from synthetic import converter_record, ramp_levels, write
+from synthetic import ramp_record, write
 
 COMMANDS = {
-    "ramp": ["--conversions", 20],
-    "supply": ["--conversions", 10, "--groups", 2],
+    "ramp": ["--segment", 1, "--passes", 2, "--levels", 10, "--warm", 2, "--hold", 2],
     "step": ["--steps", "100n"],
-    "power": ["--periods", 10, "--pair", "v(vrefh)", "i(vrefh)"],
 }
 
 
 @pytest.fixture(scope="module")
 def good(tmp_path_factory):
-    extra = lambda time: {"i(vrefh)": 0 * time + 1e-4}
-    return converter_record(tmp_path_factory.mktemp("cli") / "good.txt", ramp_levels(24), extra=extra)
+    return ramp_record(tmp_path_factory.mktemp("cli") / "good.txt", 1, 2, levels=10, warm=2, hold=2)
 
 
 def expect_failure(result, message):
@@ -60,8 +57,8 @@ def test_truncated_record(module, good, tmp_path, run_cli):
     expect_failure(run_cli(module, path, *COMMANDS[module]), "truncated")
 
 
-@pytest.mark.parametrize("module, column", [("ramp", "v(code3)"), ("supply", "v(srcn)"),
-                                            ("step", "v(clk)"), ("power", "i(vrefh)")])
+@pytest.mark.parametrize("module, column", [("ramp", "v(code3)"), ("ramp", "v(srcn)"), ("ramp", "i(vsense_dda)"),
+                                            ("step", "v(clk)")])
 def test_missing_column(module, column, good, tmp_path, run_cli):
     record = load(good)
     columns = {name: record.data[:, index] for index, name in enumerate(record.names) if name != column}

@@ -101,7 +101,7 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 project root:
 
 ```
-.ci/run ramp     # installs, builds the encoder, runs the ramp at typical and prints its figures
+.ci/run ramp     # installs, builds the encoder, runs both ramp segments at typical and prints their figures
 .ci/run          # installs, builds, runs pytest and then signoff run on every configuration, as CI does
 ```
 
@@ -122,14 +122,20 @@ While designing, one bench at one corner is run by
 signoff sim signoff/lahflash6.toml step --corner typ_1p20V_27C
 ```
 
+The converter bench `ramp` carries the function, supply noise and power rows. Each
+run converts one segment of the ramp (`segment` 1 or 2) in a quiet pass and in a
+pass under supply noise (`passes` 2). `make ramp` runs both segments at typical.
+`make supply-rails CORNER=slow_1p08V_m40C` adds the passes with noise on each rail
+alone (`passes` 4) and runs both segments at that corner.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | the encoder and its cosimulation wrapper for d_cosim |
-| tb/ | ngspice benches; `converter.inc` is the fixture shared by the converter benches |
-| lahflash6/ | measurements on saved waveforms (ramp, step, supply, power) |
+| tb/ | ngspice benches; `converter.inc` is the fixture shared by the converter benches ramp and step |
+| lahflash6/ | measurements on saved waveforms (ramp with its supply noise and power, step) |
 | tests/ | pytest cases for the measurements and the encoder |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
