@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/encoder.sv rtl/encoder_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv test signoff check ramp supply-rails clean
+.PHONY: all rtl venv test signoff check ramp supply-rails crossings clean
 
 all: rtl venv
 
@@ -51,6 +51,28 @@ CORNER ?= typ_1p20V_27C
 
 supply-rails: rtl venv
 	signoff sim signoff/lahflash6.toml supply_rails --corner $(CORNER)
+
+# CROSSINGS
+# Each block's shortest bench at the corners that the three sign-off corners
+# leave out. tb/crossings.toml adds those corners to the sign-off configuration
+# and lies outside signoff/, so CI never runs it. Results go in doc/design_notes.rst.
+CROSSING_CORNERS := slow_1p08V_85C slow_1p32V_m40C fast_1p08V_85C slow_bcs_1p08V_m40C fast_wcs_1p32V_85C
+CROSSING_BENCHES := ladder preamp latch loop startup clockgen
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench)@$(corner)))
+
+CROSSING_TARGETS := $(addprefix crossing-,$(CROSSING_RUNS))
+
+.PHONY: $(CROSSING_TARGETS)
+
+# make -k -j 2 crossings runs them all, two at a time, each with its own folder and log.
+crossings: $(CROSSING_TARGETS)
+
+$(CROSSING_TARGETS): crossing-%:
+	@mkdir -p $(BUILD)/signoff/crossings
+	@echo "crossing run $*"
+	@signoff sim tb/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
+		--out $(BUILD)/signoff/crossings/$(subst @,-,$*) > $(BUILD)/signoff/crossings/$(subst @,-,$*).log 2>&1; \
+		status=$$?; cat $(BUILD)/signoff/crossings/$(subst @,-,$*).log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

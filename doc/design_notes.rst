@@ -245,3 +245,262 @@ The first supply and power entries in the sign-off configuration passed argument
 that their measurements do not take (``--skip``), so each run would have ended in a
 usage error. They now give the first sampling time with ``--start`` and the power
 pins with ``--pair``, quoted because the column names hold parentheses.
+
+Offset bench failure at fast
+----------------------------
+
+In a ``signoff sim signoff/lahflash6.toml offset --corner fast_1p32V_85C --samples 30``
+run (schematic, the bench as it stood), sample 23 was voided. The first trial of
+the bridge point stopped with "timestep too small" at its initial time point, and
+the bisection carried the previous trial's decision on.
+
+* Cause: that trial's operating point was no solution of the circuit. It had vbn
+  at 2.4e14 V, the ibias pin at 56 V, the tail nodes near 6.7 V and vbp at 1.99 V,
+  the same false point that the preamp bench's DC sweep met at fast. ngspice
+  reached it with its plain Newton start, in 55 iterations and without gmin
+  stepping. vbn reaches DC only through the rppd resistor xr0, whose current
+  saturates at large voltages, so nothing pulls the node back, and at such
+  voltages the relative tolerance is met. A single operating point of that sample
+  at that level (-197.07 mV) gives the false point again, and 70 µV beside it the
+  real one. In the other 1,079 trials of the run the plain start failed and gmin
+  stepping found the real point.
+* Fix: the bench sets ``option noopiter``, so each operating point goes straight
+  to gmin stepping, with source stepping behind it. A trial whose transient has no
+  time points, or whose vbn or vbp at its first time point lies outside the
+  rails, now fails its point with a message. With the option taken out, a run of
+  that sample's bridge point met the false point again, and the check failed the
+  point. Source stepping alone costs a third of the iterations, but it failed in
+  3 of 30 samples at fast, where ngspice fell back to a transient operating point
+  that stopped, so we kept gmin stepping.
+* A second fault showed up when the sampling edge moved close to the operating
+  point. The operating point often holds one of the NAND RS latches at its
+  metastable point (9 to 21 % of the trials at fast), which draws crowbar current
+  from vdda and moves vbp by about 60 µV. With half a period of track the pair had
+  fallen over long before the edge, but with a short track it falls over as the
+  latch decides, and the bridge point moved by up to 0.375 mV. Each trial now
+  holds the RS outputs at a rail in its operating point with ``.ic``, and the
+  points agree with the long-track deck again (sample 29 at fast, all four points
+  equal).
+
+Offset bench run time
+---------------------
+
+Each bisection trial took an operating point and an 8 ns transient with the
+sampling edge at 6.25 ns. Since the held level is settled in the operating point,
+the edge now comes at 0.2 ns, and the transient stops at 1.95 ns, which leaves
+the decision the same 1.75 ns as before. The bracket went from ±32 mV with nine
+trials to ±16 mV with eight, which leaves the same final interval of 0.125 mV,
+so each trip point is still found to within ±63 µV. A point outside the bracket
+leaves one end untouched and is reported as ``failed``. The redesigned latch
+should bring every point well inside ±16 mV. With the present latch, eight
+points at fast lie outside, so two of the fast offset rows are not measured.
+
+Against the old deck on sample 1 at typical, run side by side, the four trip
+points were equal and the Newton iterations fell from 41,455 to 29,238. Nearly
+half of what is left is the gmin stepping of the operating points, about 400
+iterations each. In the same conditions the old deck took 38.5 s of CPU a sample
+at fast over 30 samples.
+
+The 30-sample runs of the new deck (``signoff sim ... offset --samples 30 -j 2``,
+schematic, while other runs shared the machine) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU a sample
+     - D_0
+     - I_0
+     - D_1
+     - I_1
+   * - Typical
+     - 27.4 s
+     - 2.76 mV
+     - 2.89 mV
+     - 3.24 mV
+     - 2.67 mV
+   * - Slow
+     - 29.1 s
+     - 2.14 mV
+     - 1.76 mV
+     - 2.12 mV
+     - 1.96 mV
+   * - Fast
+     - 22.9 s
+     - 7.01 mV
+     - failed (4)
+     - failed (3)
+     - failed (1)
+
+The figures still carry the first-cut latch. At fast, "failed (n)" counts the
+samples outside ±16 mV. The same deck with the ±32 mV bracket gave 7.01 mV,
+9.61 mV (29 samples), 9.59 mV and 8.12 mV there, where the old deck had given
+8.73 mV for the bridge latch with the false trial in sample 23. The longest
+sample took 34 s of wall time, so the bench's time limit is now 2 minutes. In the three runs
+gmin stepping failed in 10 of the 2,880 trials, and source stepping found the
+point each time.
+
+Planted fault on the bias loop
+------------------------------
+
+``tests/faults/bias_miller_cap_tenth.patch`` draws the Miller capacitor xcc at a
+tenth of its area (6 µm by 60 µm), as a dropped digit would leave it, and the
+faults check expects it to fail the bias_phase_margin row. The loop bench on a
+patched copy of the tree (``signoff sim``, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin
+     - Unity gain
+   * - Typical
+     - -1.4°
+     - 33.6 MHz
+   * - Slow
+     - 3.3°
+     - 35.8 MHz
+   * - Fast
+     - 7.0°
+     - 25.7 MHz
+
+We also tried the nulling resistor shorted (xcc wired to the op-amp's first stage
+output). It was caught at every corner too, with 24.1°, 26.1° and 36.5°, but
+with less distance from the 60° limit, so the capacitor fault was kept.
+``signoff run signoff/lahflash6.toml --only faults`` first reruns every row of
+the specification on a clean copy, beginning with the offset samples, which makes
+it as long as a sign-off run. We stopped it after the 30 typical offset samples,
+so the faults check itself has not been run here.
+
+Crossing runs
+-------------
+
+``make -k -j 2 crossings`` runs the ladder, preamp, latch, loop, startup and
+clockgen benches at the five crossings that the three sign-off corners leave
+out, one ``signoff sim`` run and one folder under ``build/signoff/crossings`` for
+each. The corners are added to the sign-off configuration by
+``tb/crossings.toml``, which lies outside ``signoff/`` so that CI does not run it.
+The passives follow the process as at the sign-off corners, except at the last
+two crossings. The first run (schematic, the cells as they stand) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 1.08 V, 85 C
+     - ss, 1.32 V, -40 C
+     - ff, 1.08 V, 85 C
+     - ss, bcs, 1.08 V, -40 C
+     - ff, wcs, 1.32 V, 85 C
+   * - Largest ladder tap error
+     - ≤ 0.1 LSB
+     - 2.6e-6
+     - 2.6e-6
+     - 2.5e-6
+     - 2.5e-6
+     - 2.6e-6
+   * - Preamp gain at mid-scale
+     - ≥ 6
+     - 7.33
+     - 10.1
+     - 6.11
+     - 8.54
+     - 6.84
+   * - Preamp gain at the top of the range
+     - ≥ 6
+     - 6.21
+     - 9.45
+     - 5.91 (missed)
+     - 7.35
+     - 6.94
+   * - Preamp time constant
+     - ≤ 2.5 ns
+     - 2.45
+     - 2.25
+     - 2.06
+     - 1.96
+     - 2.30
+   * - Preamp output common mode
+     - 0.6 to 1.07 V
+     - 0.688
+     - 0.841
+     - 0.792
+     - 0.603
+     - 1.030
+   * - Headroom of the input pair at the top
+     -
+     - 38 mV
+     - 250 mV
+     - 68 mV
+     - 19 mV
+     - 298 mV
+   * - Latch decision for 1 mV
+     - ≤ 1 ns
+     - 1.02 (missed)
+     - 0.69
+     - 0.66
+     - 1.05 (missed)
+     - 0.55
+   * - Latch errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bias loop phase margin
+     - ≥ 60°
+     - 73.1
+     - 78.6
+     - 67.7
+     - 65.9
+     - 78.6
+   * - Bias start-up to 5 mV
+     - ≤ 2000 ns
+     - 828
+     - 527
+     - 776
+     - 496
+     - 810
+   * - Slowest clock phase edge
+     - ≤ 100 ps
+     - 131 (missed)
+     - 83
+     - 103 (missed)
+     - 121 (missed)
+     - 79
+   * - Clock phase skew
+     - ≤ 20 ps
+     - 5.3
+     - 5.6
+     - 6.1
+     - 5.2
+     - 6.6
+
+Every block worked at every crossing, and the misses all lie at 1.08 V. They are
+listed under ``crossing_runs`` in ``signoff/pending``.
+
+* The preamp's gain at the top of the input range falls to 5.91 at ff, 1.08 V and
+  85 C, the one miss that no sign-off corner shows. Its input pair there keeps
+  0.25 V of drain-source voltage, 68 mV more than the bench's headroom rule asks,
+  but the mid-scale gain is only 6.11 at that crossing, so fast devices on a low
+  supply leave the preamp with little gain to lose at the top of the range.
+* The latch decision misses by the same margin as at the slow corner, 1.05 ns at
+  ss with bcs passives and 1.02 ns at ss and 85 C. The latch redesign must meet
+  1 ns at both.
+* The slowest clock edge is worst at ss, 1.08 V and 85 C, at 131 ps, 10 ps more
+  than at the slow corner, and 103 ps at ff and 1.08 V. The next step of width in
+  the l and lb drivers must be sized for 131 ps at ss and 85 C.
+
+The preamp output common mode spans 0.603 to 1.030 V over the crossings, inside
+the 0.6 to 1.07 V range that the latch and op-amp must take. Its low end, 3 mV
+inside the range, comes with ss devices and bcs passives at 1.08 V and -40 C,
+where the top of the input range also has the least headroom (19 mV). The high
+end is at ff with wcs passives at 1.32 V and 85 C. The interpolated latches sit
+higher by about A·LSB/2, near 1.06 V at that crossing, still inside the range.
+
+Each latch run took 2.5 to 2.75 minutes of wall time, each clockgen run 45 to
+57 s, each startup run 33 to 39 s, and the ladder, preamp and loop runs a few
+seconds. The 30 runs took 21 CPU-minutes, 11 minutes of wall time with two runs
+at a time.

@@ -24,8 +24,10 @@ ibias_dc 0 ibias 20u
 ribias ibias 0 10meg
 
 * CLOCK
-* Track from the start, so the operating point holds precharged latches.
-vclk clk_src 0 pulse({vdd} 0 {0.5*tclk} 100p 100p {0.5*tclk - 100p} {tclk})
+* Track from the start, so the operating point holds precharged latches. The
+* held level is already settled in that operating point, so the sampling edge
+* comes after 0.2 ns and not after half a period.
+vclk clk_src 0 pulse({vdd} 0 0.2n 100p 100p {0.5*tclk - 100p} {tclk})
 rclk clk_src clk 50
 
 * HELD INPUT
@@ -45,11 +47,23 @@ xslice vinp vinn t0 t31 t1 t30 vbn vbp s sb l lb p0 n0 p1 n1 direct_first interp
 xpre2 vinp vinn t2 t29 p2 n2 vbn vbp vdda vssa preamp
 xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
 
-.save v(direct_first) v(interpolated) v(direct_second) v(bridge) v(vrefh) v(vrefl) v(vdda)
+* RS LATCH STATES
+* Held in each trial's operating point and released at its start. Left free,
+* the operating point often finds a NAND pair at its metastable point, drawing
+* crowbar current from vdda, and the pairs fall over just as the sampling edge
+* comes. That moved the bridge point by up to 0.375 mV at fast.
+.ic v(direct_first)=0 v(xslice.d0b)={vdd} v(interpolated)=0 v(xslice.i0b)={vdd}
++ v(direct_second)=0 v(xslice.d1b)={vdd} v(bridge)=0 v(bridge_b)={vdd}
+
+.save v(direct_first) v(interpolated) v(direct_second) v(bridge) v(vrefh) v(vrefl) v(vdda) v(vbn) v(vbp)
 
 .control
-* Each trial leaves its own plot. Results are copied into the constants plot,
-* which every plot can read, and the trial's plot is dropped.
+* OPERATING POINT METHOD
+* Straight to gmin stepping. A plain Newton start at the fast corner can run vbn
+* off to about 1e14 V, where the rppd current saturates and the relative
+* tolerance passes, and the trial's transient then stops at its first time point.
+option noopiter
+
 op
 let lsb_op = (v(vrefh) - v(vrefl))/32
 let decide_op = v(vdda)/2
@@ -58,24 +72,36 @@ setplot const
 let lsb = {$lastplot}.lsb_op
 let decide = {$lastplot}.decide_op
 destroy $lastplot
+
+* Each trial leaves its own plot. Results are copied into the constants plot,
+* which every plot can read, and the trial's plot is dropped.
 compose thresholds values 1 2 3 4
-let half = 32m
+let half = 16m
 let figure = 0
 foreach point direct_first interpolated direct_second bridge
   let ideal = (thresholds[figure] - 32)*lsb
   let low = ideal - half
   let high = ideal + half
+  let sound = 1
   let trials = 0
 
   * BISECTION
-  while trials < 9
+  * Eight trials leave an interval of 0.125 mV, so the trip point is within 63 uV.
+  while trials < 8
     let middle = (low + high)/2
     alter vlevel dc = $&middle
-    tran 50p 8n
-    let last = v($point)[length(v($point)) - 1]
+    tran 50p 1.95n
+    let rows = length(time)
+    let last = 0
+    let biased = 0
+    if rows > 2
+      let last = v($point)[rows - 1]
+      let biased = (v(vbn)[0] gt 0)*(v(vbn)[0] lt v(vdda)[0])*(v(vbp)[0] gt 0)*(v(vbp)[0] lt v(vdda)[0])
+    end
     set lastplot = $curplot
     setplot const
     let decision = {$lastplot}.last
+    let sound = sound*{$lastplot}.biased
     destroy $lastplot
     if decision > decide
       let high = middle
@@ -88,10 +114,15 @@ foreach point direct_first interpolated direct_second bridge
   * A trip point outside the bracket leaves one end of it untouched.
   let offset = ((low + high)/2 - ideal)*1e3
   let inside = (low gt (ideal - half))*(high lt (ideal + half))
-  if inside > 0
-    echo {$point}_mv = $&offset
-  else
+  if sound < 1
+    echo {$point} has a trial with no transient or with its bias off the rails
     echo {$point}_mv = failed
+  else
+    if inside > 0
+      echo {$point}_mv = $&offset
+    else
+      echo {$point}_mv = failed
+    end
   end
   let figure = figure + 1
 end
