@@ -517,13 +517,54 @@ schematic, while other runs shared the machine) gave:
      - failed (3)
      - failed (1)
 
-The figures still carry the first-cut latch. At fast, "failed (n)" counts the
+The figures above still carry the first-cut latch. At fast, "failed (n)" counts the
 samples outside ±16 mV. The same deck with the ±32 mV bracket gave 7.01 mV,
 9.61 mV (29 samples), 9.59 mV and 8.12 mV there, where the old deck had given
 8.73 mV for the bridge latch with the false trial in sample 23. The longest
 sample took 34 s of wall time, so the bench's time limit is now 2 minutes. In the three runs
 gmin stepping failed in 10 of the 2,880 trials, and source stepping found the
 point each time.
+
+With the new latch
+~~~~~~~~~~~~~~~~~~
+
+The new latch needs about 3 ns at slow, so with the 1.95 ns transient the direct
+points of every sample at slow and one sample's interpolated point read no decision
+and came out ``failed``, and one sample ran past the bench's 2 minutes. The
+transient now stops at 5 ns and the limit is 4 minutes. With 30 samples a corner
+(``signoff sim ... offset``, schematic, six and four runs at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU for 30 samples
+     - D_0
+     - I_0
+     - D_1
+     - I_1
+   * - Typical
+     - not timed
+     - 1.81 mV
+     - 1.22 mV
+     - 1.40 mV
+     - 1.21 mV
+   * - Slow
+     - 22.8 min
+     - 1.74 mV
+     - 1.15 mV
+     - 1.41 mV
+     - 1.20 mV
+   * - Fast
+     - not timed
+     - 1.95 mV
+     - 1.30 mV
+     - 1.46 mV
+     - 1.34 mV
+
+Every row meets the specification's 2 mV, but D_0 at fast has only 2.5 % to
+spare and misses our 1.5 mV target at every corner. Preamp 0 holds the top tap
+on pair B, where its gain is lowest, so D_0 is the worst point of the slice.
 
 Planted fault on the bias loop
 ------------------------------

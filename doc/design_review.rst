@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases by hand. Nothing in the first review was
 simulated. Each finding below changed the plan, and each has the bench or run that
-shows whether the design holds. A second reading of the plan added S1 and S2.
+shows whether the design holds. A second reading of the plan added S1 and S2. The
+first transistor cut was then read as netlists and rerun one bench a corner, which
+added F1 to F5 and V1 to V5, and bringing up the new latch added L1.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +61,8 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
      - The supply row runs as two halves of the ramp. Offsets come from
        bisection on held levels. The ramp's run time is measured and each
        bench's time limit set to twice its own.
-     - measured run times in doc/design_notes.rst, supply bench run as two
-       segments
+     - measured run times in doc/design_notes.rst; the ramp bench runs as two
+       segments (see F4)
    * - R6
      - rppd contacts add 35 ohm um at each end, so a half segment drawn at half
        length is 42.5 ohm instead of 25 and moves preamp 0's reference by 0.66
@@ -74,7 +76,7 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
        phases in every conversion.
      - minor
      - The square wave is detuned (see S2 for the frequency).
-     - supply bench
+     - ramp bench, pass 2
    * - R8
      - The array and decoupling put 6 to 25 pF on the bias loop output, which
        sets the second pole of a Miller op-amp.
@@ -94,10 +96,10 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
        on vdda alone appears across the bleeds' source-gate voltage while the
        loop is still settling, and moves the load current.
      - serious
-     - A second supply bench adds a pass with the square wave on vdda alone and
-       one on vssa alone, after the quiet and in-phase passes, in both segments.
-       It is twice as long as the CI supply bench, so it runs as a make target.
-     - supply_rails bench (make supply-rails), run at typical; slow and fast
+     - The ramp bench adds a pass with the square wave on vdda alone and one on
+       vssa alone (passes 3 and 4), in both segments. That is twice as long as
+       the CI run, so it runs as a make target.
+     - make supply-rails, run at typical with the first latch; slow and fast
        are on the pending list
    * - S2
      - At 20.2 MHz the noise edges walk only 8.3 ns through the 12.5 ns clock
@@ -106,4 +108,75 @@ shows whether the design holds. A second reading of the plan added S1 and S2.
      - serious
      - 20.4 MHz, so the edges walk about 16 ns in each pass and cover the whole
        clock period.
-     - supply bench
+     - ramp bench, pass 2
+   * - F1
+     - Alone, the first latch had sigma of 17 to 74 mV at its input, set by its
+       minimum-size second stage, so the offset rows read 2.8 to 9.6 mV.
+     - serious
+     - A new latch to sigma of at most 3.5 mV at its input at every corner and
+       common mode, with no more devices than the first cut.
+     - latch_offset bench with a row at each corner's own common mode, both
+       ends of the range run once; the three offset rows at every corner
+   * - F2
+     - The preamp output common mode spans 0.60 to 1.03 V, and interpolated
+       latches sit near 1.06 V at fast, above the 0.9 V the plan asked for.
+     - serious
+     - Every block on the preamp outputs works from 0.6 to 1.07 V.
+     - latch_offset bench at 0.6 and 1.07 V at every corner, crossing runs
+   * - F3
+     - Ramp levels a quarter of the nominal LSB from nominal thresholds sit on
+       pin thresholds near full scale, so a converter without error reads 1 LSB.
+     - serious
+     - Levels come from the pin voltages of the same run.
+     - ramp bench at every corner, measurement test with a known pin drop
+   * - F4
+     - Four converter runs a corner took CI to 110 of its 120 minutes.
+     - serious
+     - One converter bench carries the function, supply and power rows.
+     - measured CI time and each bench's run time in doc/design_notes.rst
+   * - F5
+     - An offset trial stopped with "timestep too small" and voided the sample.
+     - minor
+     - Its operating point was a false solution with vbn far above the supply.
+       Every operating point now starts from gmin stepping and is checked
+       against the rails.
+     - offset bench at every corner
+   * - V1
+     - A DC analysis after the transient in a deck with d_cosim voids the run.
+     - serious
+     - The agreement bench runs its block simulations as separate decks.
+     - agreement bench, not built yet (pending)
+   * - V2
+     - The jump back to the start of the staircase read as supply noise.
+     - serious
+     - Each pass starts with two held conversions that no figure counts.
+     - ramp bench, measurement test with a wrong held conversion
+   * - V3
+     - An agreement on the converter's own trip points cannot fail.
+     - serious
+     - The agreement uses the SNDR model's own parameters.
+     - agreement bench and the model's planted fault, not built yet (pending)
+   * - V4
+     - The run-time budget was short, and a 33-device latch adds 14 % to every
+       converter run.
+     - minor
+     - Budget rebuilt from measured times, latch held to 28 devices.
+     - the new latch has 25 devices; time points and CPU time of a converter
+       cut in doc/design_notes.rst
+   * - V5
+     - Interpolated latches sit above the common-mode range.
+     - minor
+     - Folded into F2.
+     - as F2
+   * - L1
+     - Once the isolation switches open, the latch's input gates can draw no
+       more inversion charge than they held in track, so a pair that is off in
+       track starves at 0.6 V common mode, and charge on the gates loads the
+       preamp.
+     - serious
+     - A weak trickle tail keeps the pair in weak inversion in track. The
+       preamp bench carries two real latches per output, and the preamp's
+       cross-coupled loads were trimmed to hold its time constant.
+     - latch_offset and latch benches, preamp bench with real latch loads;
+       latch decision time is pending
+

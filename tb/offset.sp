@@ -90,7 +90,7 @@ foreach point direct_first interpolated direct_second bridge
   while trials < 8
     let middle = (low + high)/2
     alter vlevel dc = $&middle
-    tran 50p 1.95n
+    tran 50p 5n
     let rows = length(time)
     let last = 0
     let biased = 0
