@@ -337,6 +337,42 @@ instant, which loads the preamp. A converter level sits at least a quarter LSB
 from a threshold, about 15 mV at the latch input, which the latch decides in
 under 2 ns at every corner in the same bench, within the 6.25 ns hold phase.
 
+Step settling at slow
+---------------------
+
+With the new latch the step bench at slow (``signoff sim ... step``, schematic)
+reads 2 LSB in both directions at the second conversion after the step, where the
+first latch gave 1 LSB. The top two points (the down step, the bottom two) have not
+recovered. To find the cause we ran the same bench at slow on four copies of the
+tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Preamp cross-coupled loads
+     - Step error at slow
+   * - first cut
+     - 8.0 um
+     - 1 LSB
+   * - new
+     - 8.4 um (as before)
+     - 2 LSB
+   * - new, both stages fired on s and sb (0.25 ns sooner)
+     - 8.0 um
+     - 2 LSB
+   * - new, trickle of 0.15/2 um (twice the current)
+     - 8.0 um
+     - 3 LSB
+
+So the latch, not the preamp trim and not the latch's decision time, costs the
+extra LSB, and more trickle makes it worse. The likely path is the gate charge
+that the latch takes from the preamp output when its switches close at the start
+of track: the gates have followed the first stage's source down during the hold
+phase, and the larger, trickle-biased pair needs more charge back. The row stays
+pending. The fix is to be found on the latch side (less gate charge returned at
+the start of track), not by easing the preamp.
+
 Preamp load and time constant
 -----------------------------
 
