@@ -494,7 +494,7 @@ the bisection carried the previous trial's decision on.
   3 of 30 samples at fast, where ngspice fell back to a transient operating point
   that stopped, so we kept gmin stepping.
 * A second fault showed up when the sampling edge moved close to the operating
-  point. The operating point often holds one of the NAND RS latches at its
+  point. The operating point often holds one of the first latch's NAND RS latches at its
   metastable point (9 to 21 % of the trials at fast), which draws crowbar current
   from vdda and moves vbp by about 60 µV. With half a period of track the pair had
   fallen over long before the edge, but with a short track it falls over as the
@@ -754,6 +754,81 @@ listed under ``crossing_runs`` in ``signoff/pending``.
 * The slowest clock edge is worst at ss, 1.08 V and 85 C, at 131 ps, 10 ps more
   than at the slow corner, and 103 ps at ff and 1.08 V. The next step of width in
   the l and lb drivers must be sized for 131 ps at ss and 85 C.
+
+With the new latch
+~~~~~~~~~~~~~~~~~~
+
+The preamp, latch and clockgen benches were run again at the five crossings after
+the latch redesign, the preamp's cross-coupled trim and the wider phase drivers
+(``make -k -j 2 crossing-...`` for those three benches, schematic). The ladder,
+loop and startup benches do not see the latch and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 1.08 V, 85 C
+     - ss, 1.32 V, -40 C
+     - ff, 1.08 V, 85 C
+     - ss, bcs, 1.08 V, -40 C
+     - ff, wcs, 1.32 V, 85 C
+   * - Preamp gain at mid-scale
+     - ≥ 6
+     - 6.95
+     - 9.33
+     - 5.91 (missed)
+     - 7.98
+     - 6.59
+   * - Preamp gain at the top of the range
+     - ≥ 6
+     - 5.89 (missed)
+     - 8.73
+     - 5.70 (missed)
+     - 6.88
+     - 6.66
+   * - Preamp time constant
+     - ≤ 2.5 ns
+     - 2.47
+     - 2.34
+     - 2.17
+     - 1.79
+     - 2.46
+   * - Preamp output common mode
+     - 0.6 to 1.07 V
+     - 0.687
+     - 0.840
+     - 0.791
+     - 0.602
+     - 1.029
+   * - Latch decision for 1 mV
+     - ≤ 1 ns
+     - 3.10 (missed)
+     - 3.68 (missed)
+     - 2.33 (missed)
+     - 3.10 (missed)
+     - 2.61 (missed)
+   * - Latch errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Slowest clock phase edge
+     - ≤ 100 ps
+     - 106 (missed)
+     - 66
+     - 85
+     - 97
+     - 67
+
+The wider drivers bring four crossings under 100 ps, and ss at 1.08 V and 85 C to
+106 ps. The preamp trim that holds its time constant with the heavier latch costs
+gain at the low-supply crossings, so the top-of-range gain now misses at ss and at
+ff at 85 C and 1.08 V, and the mid-scale gain at ff there. The latch decides every
+1 mV input without error but takes 2.3 to 3.7 ns, as at the corners. All of these
+are listed under ``crossing_runs``.
 
 The preamp output common mode spans 0.603 to 1.030 V over the crossings, inside
 the 0.6 to 1.07 V range that the latch and op-amp must take. Its low end, 3 mV

@@ -49,7 +49,7 @@ xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
 
 * RS LATCH STATES
 * Held in each trial's operating point and released at its start. Left free,
-* the operating point often finds a NAND pair at its metastable point, drawing
+* the operating point often finds an RS pair at its metastable point, drawing
 * crowbar current from vdda, and the pairs fall over just as the sampling edge
 * comes. That moved the bridge point by up to 0.375 mV at fast.
 .ic v(direct_first)=0 v(xslice.d0b)={vdd} v(interpolated)=0 v(xslice.i0b)={vdd}

@@ -37,7 +37,7 @@ cross halfway between the two references.
 |---|---|---|
 | ladder | cells/ladder.spice | 31 rppd units of 25.5 ohm, each end half made of two units in parallel |
 | preamp | cells/preamp.spice | two NMOS pairs on 80 µA tails, diode and cross-coupled PMOS loads, PMOS bleeds from vbp |
-| latch | cells/latch.spice | transmission-gate isolation switches, precharged two-stage latch, NAND RS latch |
+| latch | cells/latch.spice | transmission-gate isolation switches, precharged two-stage latch with a trickle-biased input pair, NOR RS latch |
 | slice | cells/slice.spice | preamps j and j+1 with latches D_j, I_j and D_(j+1) |
 | bias | cells/bias.spice | vbn mirror, quarter-size replica preamp at vrefl, reference load, Miller two-stage op-amp on vbp |
 | clockgen | cells/clockgen.spice | non-overlapping switch (s, sb) and latch (l, lb) phases |
@@ -126,7 +126,10 @@ The converter bench `ramp` carries the function, supply noise and power rows. Ea
 run converts one segment of the ramp (`segment` 1 or 2) in a quiet pass and in a
 pass under supply noise (`passes` 2). `make ramp` runs both segments at typical.
 `make supply-rails CORNER=slow_1p08V_m40C` adds the passes with noise on each rail
-alone (`passes` 4) and runs both segments at that corner.
+alone (`passes` 4) and runs both segments at that corner. `make -k -j 2 crossings`
+runs each block's shortest bench at the five corners that the sign-off corners leave
+out, which `tb/crossings.toml` adds. Neither runs in CI, and their results are kept
+in `doc/design_notes.rst`.
 
 ## Layout of the project
 
@@ -136,6 +139,6 @@ alone (`passes` 4) and runs both segments at that corner.
 | rtl/ | the encoder and its cosimulation wrapper for d_cosim |
 | tb/ | ngspice benches; `converter.inc` is the fixture shared by the converter benches ramp and step |
 | lahflash6/ | measurements on saved waveforms (ramp with its supply noise and power, step) |
-| tests/ | pytest cases for the measurements and the encoder |
+| tests/ | pytest cases for the measurements and the encoder; `faults/` holds the planted test bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
