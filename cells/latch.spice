@@ -14,7 +14,7 @@ xsp_n inn sb gn vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 * inversion there. Without it the gates follow the source down when l fires and
 * the first stage starves at 0.6 V common mode.
 xtail1 t1 l vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-xtrickle t1 vdda vssa vssa sg13_lv_nmos w=0.15u l=4u ng=1   ; 3 to 6 uA, 18 fF of input load at typical
+xtrickle t1 vdda vssa vssa sg13_lv_nmos w=0.15u l=4u ng=1   ; 3 to 6 uA, 21 fF of input load at typical
 xin_p fa gp t1 vssa sg13_lv_nmos w=6u l=0.8u ng=2   ; 4.8 um2, 2.5 mV of pair offset; long against dL
 xin_n fb gn t1 vssa sg13_lv_nmos w=6u l=0.8u ng=2
 xpre_a fa l vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
@@ -25,7 +25,7 @@ xpre_b fb l vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 * 0.45 V, so the second stage sees the first stage's gain. Lengths above minimum
 * keep the 2 nm length mismatch out of the offset.
 xtail2 t2 lb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
-xcp_p op on t2 vdda sg13_lv_pmos w=5u l=0.4u ng=2   ; 2 um2, 1.6 mV, a fifth of it at the input
+xcp_p op on t2 vdda sg13_lv_pmos w=5u l=0.4u ng=2   ; 2 um2, 1.6 mV, a third of it at the input
 xcp_n on op t2 vdda sg13_lv_pmos w=5u l=0.4u ng=2
 xcn_p op on vssa vssa sg13_lv_nmos w=1u l=0.3u ng=1   ; holds the losing side low after release
 xcn_n on op vssa vssa sg13_lv_nmos w=1u l=0.3u ng=1

@@ -329,7 +329,7 @@ the latch offset bench and a two-conversion decision bench at slow and 0.6 V:
    * - final, weak trickle
      - 3.42 mV
      - 3.1 ns
-     - 20.1 fF at fast
+     - 20.6 fF
 
 A decision within 1 ns at slow needs either the first cut's early release, whose
 second stage then sets the offset, or more charge on the gates at the sampling
@@ -378,7 +378,7 @@ Preamp load and time constant
 
 The preamp bench loaded each output with a 35 fF estimate. It now carries two
 real latches held in track, which is what the preamp drives while it settles.
-The new latch is 18 to 20 fF at its input (AC at the track operating point), and
+The new latch is 21 to 22 fF at its input at typical and fast (AC at the track operating point), and
 with it the time constant rose to 2.53 ns at typical against the plan's 2.5 ns.
 We cut the cross-coupled loads from 8.4 to 8.0 um, which trades about 4 % of gain
 for the same share of bandwidth: 2.37 to 2.46 ns and a gain of 6.59 to 8.10
