@@ -841,3 +841,68 @@ Each latch run took 2.5 to 2.75 minutes of wall time, each clockgen run 45 to
 57 s, each startup run 33 to 39 s, and the ladder, preamp and loop runs a few
 seconds. The 30 runs took 21 CPU-minutes, 11 minutes of wall time with two runs
 at a time.
+
+Sign-off run with the new latch
+-------------------------------
+
+``.ci/run`` on a clean clone with an empty HOME (commit 26f1f47, schematic,
+2026-12-22) took 71 minutes on eight cores, of which the specification's rows took
+4,267 s. Wall times of each run, eight running side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Typical
+     - Slow
+     - Fast
+   * - ramp, segment 1 and 2, two passes
+     - 51.4 and 51.7 min
+     - 56.8 and 56.8 min
+     - 46.6 and 46.9 min
+   * - ramp at 100 MS/s, one pass
+     - 24.9 and 25.4 min
+     -
+     -
+   * - step
+     - 9.7 min
+     - 11.4 min
+     - 8.5 min
+   * - offset, 30 samples
+     - 16.9 min
+     - 23.4 min
+     - 14.9 min
+   * - latch_offset, 30 samples
+     - 2.1 min
+     - 1.5 min
+     - 1.5 min
+   * - latch
+     - 2.8 min
+     - 3.0 min
+     - 2.6 min
+   * - clockgen
+     - 0.9 min
+     - 0.9 min
+     - 0.8 min
+   * - startup
+     - 0.6 min
+     - 0.6 min
+     - 0.7 min
+   * - ladder, loop, preamp
+     - under 5 s
+     - under 5 s
+     - under 5 s
+
+The six two-pass ramps start first and set the floor, 57 minutes at slow. The
+offset samples are summed, since they run one at a time beside the ramps.
+
+The run ended ``SIGNOFF FAIL`` on one item outside the pending list. Sample 13 of
+the offset bench at slow stopped at the bench's 4-minute limit, so all three
+offset rows had no value there. That sample spends nearly all its time in the
+operating points, where dynamic gmin stepping fails and source stepping finds the
+point slowly, with singular-matrix warnings on the ladder taps t4 and t5. It took
+234 s in the earlier ``signoff sim`` run at slow, which passed, and 240 s under
+the load of the full run. The limit is now 10 minutes. The operating points of
+the offset trials are the next thing to make cheaper, so that no sample depends on
+source stepping. Every other row was met, or failed only where ``signoff/pending``
+lists it.

@@ -59,41 +59,46 @@ cross halfway between the two references.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in the sign-off
-run `signoff run signoff/lahflash6.toml` of 2026-12-22 (CI on a clean clone), unless
-the Run column names another. Nothing is drawn or extracted yet. Rows marked pending
-are on `signoff/pending`.
+Every figure below is from the schematic with estimated wire loads, in the run
+`.ci/run` (`signoff run signoff/lahflash6.toml`) of 2026-12-22 on a clean clone at
+commit 26f1f47, unless the Run column names another. Nothing is drawn or extracted
+yet. Rows marked pending are on `signoff/pending`. That run ended `SIGNOFF FAIL`
+because one offset sample at slow ran past the bench's time limit, which has since
+been raised (see `doc/design_notes.rst`). The offset rows therefore printed no
+figure in that run. Their typical and fast figures are the σ of that run's own 30
+samples, and the slow ones come from `signoff sim ... offset --corner
+slow_1p08V_m40C` with the raised limit.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Ramp, largest error against the ideal quantiser | ≤ 1 LSB | 1 | 1 | 1 | ramp |
-| Ramp, missing codes | 0 | 0 | 0 | 0 | ramp |
-| Ramp, code reversals | 0 | 0 | 0 | 0 | ramp |
-| Ramp at 100 MS/s, missing codes (stretch) | 0 | 0 | | | ramp, fclk = 100 MHz |
-| Supply noise in phase, largest code move | ≤ 1 LSB | 1 | 1 | 1 | supply, both segments |
-| Supply noise on each rail alone, largest code move | ≤ 1 LSB | 1 | not run | not run | supply_rails, by hand |
-| Step, error of the second conversion | ≤ 1 LSB | 0 | 1 | 0 | step |
-| Analog power at 80 MS/s | ≤ 12 mW | 7.50 | | | power |
-| Offset σ, first direct point (pending) | ≤ 2 mV | 2.76 | 2.14 | 7.01 | offset, 30 samples; fast by hand with the ±32 mV bracket |
-| Offset σ, interpolated point (pending) | ≤ 2 mV | 2.89 | 1.76 | 9.61 | offset, 30 samples; fast by hand, 29 samples |
-| Offset σ, second direct point (pending) | ≤ 2 mV | 3.24 | 2.12 | 9.59 | offset, 30 samples; fast by hand |
-| Bias loop phase margin | ≥ 60° | 70.0 | 77.2 | 67.0 | loop |
+| Ramp, largest error against the ideal quantiser | ≤ 1 LSB | 0 | 0 | 0 | ramp, both segments |
+| Ramp, missing codes | 0 | 0 | 0 | 0 | ramp, both segments |
+| Ramp, code reversals | 0 | 0 | 0 | 0 | ramp, both segments |
+| Ramp at 100 MS/s, missing codes (stretch) | 0 | 0 | | | ramp, fclk = 100 MHz, one pass |
+| Supply noise in phase, largest code move | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
+| Supply noise on each rail alone (pending) | ≤ 1 LSB | 1 | not run | not run | make supply-rails with the first latch |
+| Step, error of the second conversion (pending) | ≤ 1 LSB | 0 | 2 | 0 | step |
+| Analog power at 80 MS/s | ≤ 12 mW | 8.75 | | | ramp, quiet pass |
+| Offset σ, first direct point | ≤ 2 mV | 1.81 | 1.74 | 1.95 | offset, 30 samples |
+| Offset σ, interpolated point | ≤ 2 mV | 1.22 | 1.15 | 1.30 | offset, 30 samples |
+| Offset σ, second direct point | ≤ 2 mV | 1.40 | 1.41 | 1.46 | offset, 30 samples |
+| Bias loop phase margin | ≥ 60° | 69.9 | 77.1 | 66.9 | loop |
 | Bias loop start-up to 5 mV | ≤ 2000 ns | 642 | 529 | 773 | startup |
 | SNDR (model, pending) | ≥ 33 dB | | | | model not built |
-| Preamp gain at mid-scale | ≥ 6 | 8.60 | 8.54 | 6.84 | preamp, by hand after the fix of its DC transfer |
-| Preamp gain at the top of the range | ≥ 6 | 8.35 | 7.35 | 6.94 | preamp |
-| Preamp time constant | ≤ 2.5 ns | 2.35 | 1.96 | 2.30 | preamp |
-| Latch decision for 1 mV (pending) | ≤ 1 ns | 0.67 | 1.05 | 0.55 | latch |
-| Slowest clock phase edge (pending) | ≤ 100 ps | 92 | 121 | 79 | clockgen |
-| Clock phase skew across the array | ≤ 20 ps | 5.7 | 5.2 | 6.6 | clockgen |
-| Largest ladder tap error | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder, by hand |
+| Preamp gain at mid-scale | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
+| Preamp gain at the top of the range | ≥ 6 | 7.86 | 6.88 | 6.66 | preamp |
+| Preamp time constant, two real latches a side | ≤ 2.5 ns | 2.43 | 1.79 | 2.46 | preamp |
+| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.02 | 2.80 | 3.42 | latch_offset, 30 samples |
+| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.71 | 3.10 | 2.61 | latch |
+| Slowest clock phase edge | ≤ 100 ps | 75.4 | 96.6 | 67.1 | clockgen |
+| Clock phase skew across the array | ≤ 20 ps | 5.76 | 5.36 | 5.99 | clockgen |
+| Largest ladder tap error | ≤ 0.1 LSB | 2.56e-6 | 2.58e-6 | 2.54e-6 | ladder |
 
-The ramp also prints the operating point of both pairs of preamps 0 and 31. At
-typical the smallest drain-source voltage of an input device over the ramp is
-0.146 V, the smallest tail drain voltage 0.284 V and the lowest output common mode
-0.794 V. The whole sign-off run took 111 minutes on eight cores. Run times of each
-bench and the design failures met on the way are in `doc/design_notes.rst`, and the
-review findings with the runs that cover them in `doc/design_review.rst`.
+The ramp also prints
+the operating point of both pairs of preamps 0 and 31. The run took 71 minutes on
+eight cores. Run times of each bench, the crossing runs and the design failures met
+on the way are in `doc/design_notes.rst`, and the review findings with the runs
+that cover them in `doc/design_review.rst`.
 
 ## Set-up and use
 
