@@ -265,10 +265,10 @@ for the final figures.
   within 3 ns. Closing the switches later instead passes the firing current
   through them, and their resistance mismatch then added 1 to 2.3 mV.
 * Minimum-length second stage. The 2 nm length mismatch of the kit is not scaled
-  by area, and at 0.13 to 0.33 um it moved the trip point by 0.6 to 1.4 mV a
-  device. Gate-source sensitivity runs (one device shifted at a time) showed the
-  cross-coupled PMOS and the release devices at 1 to 3.6 mV each in the first
-  cut's topology.
+  by area, and at lengths of 0.13 to 0.5 um it moved the trip point by 0.6 to
+  1.4 mV a device. Gate-source sensitivity runs (one device shifted by its own
+  sigma at a time) showed the cross-coupled PMOS and the release devices at 2 to
+  3.6 mV each in an early variant with the first cut's topology.
 * Fix: a trickle tail (0.15/4 um, gate at vdda, 3 to 6 uA) keeps the pair just
   inside weak inversion in track, the input pair is 6/0.8 um, the release devices
   5/0.45 um and the cross-coupled PMOS 5/0.4 um. The second stage's outputs rise
