@@ -31,11 +31,11 @@ xplb2 lbpre sb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
 * PHASE DRIVERS
 xs1n sd spre vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4
 xs1p sd spre vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8
-xs2n s sd vssa vssa sg13_lv_nmos w=26u l=0.13u ng=13
+xs2n s sd vssa vssa sg13_lv_nmos w=26u l=0.13u ng=13            ; under 100 ps at the far end at slow
 xs2p s sd vdda vdda sg13_lv_pmos w=52u l=0.13u ng=26
 xsb1n sbd sbpre vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4
 xsb1p sbd sbpre vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8
-xsb2n sb sbd vssa vssa sg13_lv_nmos w=26u l=0.13u ng=13
+xsb2n sb sbd vssa vssa sg13_lv_nmos w=26u l=0.13u ng=13          ; as s
 xsb2p sb sbd vdda vdda sg13_lv_pmos w=52u l=0.13u ng=26
 xl1n ld lpre vssa vssa sg13_lv_nmos w=10u l=0.13u ng=10
 xl1p ld lpre vdda vdda sg13_lv_pmos w=20u l=0.13u ng=10
