@@ -11,10 +11,4 @@ xd0 p0 n0 s sb l lb d0 d0b vdda vssa latch
 xi0 p0 n1 s sb l lb i0 i0b vdda vssa latch
 xd1 p1 n1 s sb l lb d1 d1b vdda vssa latch
 
-* WIRE ESTIMATES
-* Output straps to the latches and to the neighbour slice, about 40 um of Metal2.
-cw_p0 p0 vssa 6f
-cw_n0 n0 vssa 6f
-cw_p1 p1 vssa 6f
-cw_n1 n1 vssa 6f
 .ends slice

@@ -47,6 +47,15 @@ xslice vinp vinn t0 t31 t1 t30 vbn vbp s sb l lb p0 n0 p1 n1 direct_first interp
 xpre2 vinp vinn t2 t29 p2 n2 vbn vbp vdda vssa preamp
 xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
 
+* OUTPUT STRAP ESTIMATES
+* As in cells/flash.spice, on the slice ports and on preamp 2.
+cw_p0 p0 vssa 6f
+cw_n0 n0 vssa 6f
+cw_p1 p1 vssa 6f
+cw_n1 n1 vssa 6f
+cw_p2 p2 vssa 6f
+cw_n2 n2 vssa 6f
+
 * RS LATCH STATES
 * Held in each trial's operating point and released at its start. Left free,
 * the operating point often finds an RS pair at its metastable point, drawing
@@ -63,6 +72,11 @@ xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
 * off to about 1e14 V, where the rppd current saturates and the relative
 * tolerance passes, and the trial's transient then stops at its first time point.
 option noopiter
+
+* A 1 Tohm shunt on every node keeps the matrix regular while gmin steps. Without
+* it the devices' internal noise nodes went singular in a few samples at slow,
+* and those operating points fell back to source stepping, more than twice as long.
+option rshunt=1e12
 
 op
 let lsb_op = (v(vrefh) - v(vrefl))/32
