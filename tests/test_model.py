@@ -1,0 +1,424 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lahflash6 import model
+from lahflash6.record import RecordError
+
+CASES = Path(__file__).resolve().parent / "cases"
+LSB = 0.25 / 32
+TEXTBOOK_DB = 6.02 * model.BITS + 1.76 + model.LEVEL_DBFS
+
+
+def ideal_record(amplitude_dbfs=model.LEVEL_DBFS, samples=model.SAMPLES, cycles=model.CYCLES, thresholds=None):
+    """Codes of a coherent sine through a quantiser with the given thresholds, ideal by default."""
+    if thresholds is None:
+        thresholds = model.ideal_thresholds(LSB)
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    level = model.MIDDLE * LSB * 10 ** (amplitude_dbfs / 20) * np.sin(phase + 0.1)
+    return np.searchsorted(thresholds, level, side="left")
+
+
+def dc(level):
+    return lambda time: np.full_like(time, level)
+
+
+# IDEAL QUANTISER
+def test_textbook_sndr_of_ideal_quantiser():
+    figures = model.spectrum_figures(ideal_record())
+    assert figures["sndr_db"] == pytest.approx(TEXTBOOK_DB, abs=0.5)
+    assert figures["enob"] == pytest.approx(model.BITS - 1 / 6.02, abs=0.1)
+
+
+def test_textbook_sndr_through_the_model():
+    parameters = model.Parameters.ideal(LSB)
+    source, frequency = model.coherent_sine(LSB)
+    codes = model.convert(parameters, source, model.SAMPLES, noise=False)
+    assert frequency == pytest.approx(9.956e6, rel=1e-3)
+    assert model.spectrum_figures(codes)["sndr_db"] == pytest.approx(TEXTBOOK_DB, abs=0.5)
+
+
+def test_sndr_follows_the_level():
+    # Six dB less signal over the same quantisation noise
+    assert model.spectrum_figures(ideal_record(-7.0))["sndr_db"] == pytest.approx(TEXTBOOK_DB - 6, abs=0.5)
+
+
+def test_five_bit_steps_lose_six_db():
+    thresholds = np.repeat(model.ideal_thresholds(LSB)[1::2], 2)[:model.POINTS]
+    figures = model.spectrum_figures(ideal_record(thresholds=thresholds))
+    assert figures["sndr_db"] == pytest.approx(TEXTBOOK_DB - 6.02, abs=0.6)
+
+
+def test_harmonics_stay_away_from_the_tone():
+    bins = model.harmonic_bins(model.CYCLES, model.SAMPLES)
+    assert np.all(np.abs(bins - model.CYCLES) > 2)
+
+
+# RECORD CHECKS
+def test_truncated_record_fails():
+    with pytest.raises(RecordError, match="holds 16000 codes, expected 16384"):
+        model.spectrum_figures(ideal_record()[:16000])
+
+
+def test_record_of_another_length_fails():
+    with pytest.raises(RecordError, match="expected 16384"):
+        model.spectrum_figures(ideal_record(samples=8192, cycles=1019))
+
+
+def test_non_coherent_record_fails():
+    phase = 2 * np.pi * (model.CYCLES + 0.05) * np.arange(model.SAMPLES) / model.SAMPLES
+    codes = np.searchsorted(model.ideal_thresholds(LSB), 0.22 * np.sin(phase))
+    with pytest.raises(RecordError, match="not coherent"):
+        model.spectrum_figures(codes)
+
+
+def test_tone_off_its_bin_fails():
+    codes = ideal_record(cycles=2041)
+    with pytest.raises(RecordError, match="largest bin is 2041"):
+        model.spectrum_figures(codes)
+
+
+def test_even_cycle_count_fails():
+    with pytest.raises(RecordError, match="no coherent record"):
+        model.spectrum_figures(ideal_record(cycles=2040), cycles=2040)
+
+
+@pytest.mark.parametrize("bad", [64, -1])
+def test_garbled_codes_fail(bad):
+    codes = ideal_record()
+    codes[100] = bad
+    with pytest.raises(RecordError, match="no codes"):
+        model.spectrum_figures(codes)
+
+
+def test_fractional_codes_fail():
+    with pytest.raises(RecordError, match="no codes"):
+        model.spectrum_figures(ideal_record() + 0.5)
+
+
+# HISTOGRAM
+def known_dnl(seed=3):
+    """DNL of codes 1..62 with both signs, a missing code and a double-width code, mean zero."""
+    rng = np.random.default_rng(seed)
+    dnl = rng.uniform(-0.45, 0.45, model.POINTS - 1)
+    dnl[9], dnl[40] = -1.0, 1.0
+    dnl[20], dnl[21] = 0.3, -0.3
+    free = np.ones(dnl.size, dtype=bool)
+    free[[9, 40, 20, 21]] = False
+    dnl[free] -= dnl.sum() / np.count_nonzero(free)
+    return dnl
+
+
+def thresholds_of(dnl):
+    return (-31 + np.concatenate([[0], np.cumsum(1 + dnl)])) * LSB
+
+
+def test_histogram_gives_known_dnl_of_every_code():
+    dnl = known_dnl()
+    codes = ideal_record(amplitude_dbfs=20 * np.log10(31.6 / 32), thresholds=thresholds_of(dnl))
+    measured, inl = model.sine_histogram(codes)
+    assert np.isnan(measured[0]) and np.isnan(measured[63])
+    np.testing.assert_allclose(measured[1:63], dnl, atol=0.02)
+    np.testing.assert_allclose(inl, np.concatenate([[0], np.cumsum(dnl)]), atol=0.03)
+
+
+def test_histogram_sign_follows_the_dnl():
+    dnl = -known_dnl()
+    codes = ideal_record(amplitude_dbfs=20 * np.log10(31.6 / 32), thresholds=thresholds_of(dnl))
+    measured, _ = model.sine_histogram(codes)
+    np.testing.assert_allclose(measured[1:63], dnl, atol=0.02)
+    assert measured[10] == pytest.approx(1.0, abs=0.02) and measured[41] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_histogram_of_ideal_quantiser_is_flat():
+    dnl, inl = model.sine_histogram(ideal_record())
+    assert np.nanmax(np.abs(dnl)) < 0.02 and np.nanmax(np.abs(inl)) < 0.02
+    assert np.isnan(dnl[3]) and not np.isnan(dnl[5])
+
+
+def test_histogram_of_truncated_record_fails():
+    with pytest.raises(RecordError, match="expected 16384"):
+        model.sine_histogram(ideal_record()[:-1])
+
+
+@pytest.mark.parametrize("values, expected", [([0.2, -0.5, np.nan], 0.5), ([-0.5, 0.2], 0.5),
+                                              ([0.5, -0.2], 0.5), ([-0.2, 0.5], 0.5)])
+def test_worst_takes_the_largest_magnitude(values, expected):
+    assert model.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(RecordError):
+        model.worst([np.nan, np.nan])
+
+
+# MODEL EQUATIONS
+def test_latch_inputs_follow_the_top():
+    assert model.latch_inputs(0) == (("p", 0), ("n", 0))
+    assert model.latch_inputs(1) == (("p", 0), ("n", 1))
+    assert model.latch_inputs(2) == (("p", 1), ("n", 1))
+    assert model.latch_inputs(61) == (("p", 30), ("n", 31))
+    assert model.latch_inputs(62) == (("p", 31), ("n", 31))
+
+
+def test_pole_delays_a_ramp_by_its_time_constant():
+    parameters = model.Parameters.ideal(LSB, clamp=10.0, time_constant=2e-9)
+    slope = 0.3 * LSB / 1e-9
+    ramp = lambda time: -30 * LSB + slope * time
+    codes = model.convert(parameters, ramp, 16, noise=False)
+    instants = np.arange(16) / model.CLOCK
+
+    def expected(delay):
+        return model.ideal_thresholds(LSB).searchsorted(ramp(instants - delay))
+
+    assert list(codes) == list(expected(2e-9))
+    assert list(codes) != list(expected(4e-9)) and list(codes) != list(expected(0))
+
+
+def test_clamp_shortens_recovery():
+    # 6.25 ns after a step from -0.2 V to 0.1 V, an unclamped point 9 LSB below
+    # the new level still reads low, while a clamp at 50 mV has let every point recover.
+    free = model.Parameters.ideal(LSB, clamp=10.0, time_constant=2.5e-9)
+    clamped = model.Parameters.ideal(LSB, clamp=0.05, time_constant=2.5e-9)
+    step = lambda time: np.where(time < 0.5 / model.CLOCK, -0.2, 0.1)
+    slow = model.convert(free, step, 3, noise=False)
+    fast = model.convert(clamped, step, 3, noise=False)
+    assert slow[0] == fast[0] == 6
+    assert 38 <= slow[1] <= 42 and fast[1] == 44
+    assert slow[2] == fast[2] == 44
+
+
+def test_latch_offset_moves_the_trip_point_up():
+    parameters = model.Parameters.ideal(LSB)
+    parameters.latch_offsets[31] = 0.5 * LSB * parameters.gains[31]
+    assert parameters.trip_points()[31] == pytest.approx(0.5 * LSB)
+    assert model.convert(parameters, dc(0.3 * LSB), 4, noise=False)[-1] == 31
+    assert model.convert(parameters, dc(0.7 * LSB), 4, noise=False)[-1] == 32
+
+
+def test_supply_sensitivity_moves_the_threshold_up_on_vdda():
+    parameters = model.Parameters.ideal(LSB)
+    parameters.supply_vdda[31] = 0.4 * LSB / 10e-3
+    parameters.supply_vssa[31] = -3 * LSB / 10e-3
+    supply = lambda time: (np.full_like(time, 10e-3), np.zeros_like(time))
+    assert model.convert(parameters, dc(0.3 * LSB), 4, supply=supply, noise=False)[-1] == 31
+    assert model.convert(parameters, dc(0.6 * LSB), 4, supply=supply, noise=False)[-1] == 32
+
+
+def test_noise_is_referred_to_the_input():
+    parameters = model.Parameters.ideal(LSB)
+    parameters.noise_rms = 1e-3
+    codes = model.convert(parameters, dc(1e-3), model.SAMPLES, seed=5)
+    ones = np.mean(codes == 32)
+    assert ones == pytest.approx(0.8413, abs=0.015)
+    assert np.all((codes == 31) | (codes == 32))
+
+
+def test_noise_off_is_silent():
+    parameters = model.Parameters.ideal(LSB)
+    parameters.noise_rms = 1e-3
+    assert np.all(model.convert(parameters, dc(1e-3), 64, noise=False) == 32)
+
+
+def test_square_supply_levels():
+    wave = model.square_supply(np.array([0.2, 10, 24.0, 26, 49.0]) * 1e-9)
+    np.testing.assert_allclose(wave, [-0.009, 0.015, 0.015, -0.015, -0.015], atol=1e-3)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("gains", -8.0, "crossed"), ("clamp_low", 0.1, "clamp"), ("thresholds", np.nan, "non-finite")])
+def test_unsound_parameters_fail(name, value, message):
+    parameters = model.Parameters.ideal(LSB)
+    values = getattr(parameters, name).copy()
+    values[5] = value
+    arguments = {key: getattr(parameters, key) for key in (
+        "lsb", "thresholds", "gains", "clamp_low", "clamp_high", "latch_offsets", "time_constant",
+        "noise_rms", "supply_vdda", "supply_vssa")}
+    arguments[name] = values
+    with pytest.raises(RecordError, match=message):
+        model.Parameters(**arguments)
+
+
+def test_parameter_figures():
+    parameters = model.Parameters.ideal(LSB)
+    parameters.thresholds[10] += 2e-3
+    parameters.latch_offsets[20] = -8 * 3e-3
+    parameters.gains[7] = 11.0
+    parameters.gains[8] = 6.5
+    parameters.supply_vdda[:2] = [-4e-3, 3e-3]
+    parameters.supply_vssa[:2] = [3e-3, -4e-3]
+    figures = model.parameter_figures(parameters)
+    assert figures["trip_offset_max_mv"] == pytest.approx(3.0)
+    assert figures["gain_direct_min"] == 6.5 and figures["gain_interpolated_min"] == 8.0
+    assert figures["supply_vdda_max_mv_per_v"] == pytest.approx(4.0)
+    assert figures["supply_vssa_max_mv_per_v"] == pytest.approx(4.0)
+    assert figures["clamp_min_mv"] == pytest.approx(600)
+
+
+# ARRAY SWEEP
+def write_sweep(path, references, gain=8.0, clamp=0.6, lsb=LSB, vdda=1.2, vssa=0.0, swap=False):
+    """wrdata file of a preamp array with tanh outputs balanced at the given references."""
+    level = np.linspace(-model.SWEEP_SPAN, model.SWEEP_SPAN, model.sweep_points())
+    columns = {"v-sweep": level}
+    output = clamp * np.tanh(gain * (level[:, None] - references[None, :]) / clamp)
+    p, n = 0.8 + output / 2, 0.8 - output / 2
+    if swap:
+        p, n = n, p
+    for j in range(model.PREAMPS):
+        columns[f"v(p{j})"] = p[:, j]
+    for j in range(model.PREAMPS):
+        columns[f"v(n{j})"] = n[:, j]
+    flat = np.ones_like(level)
+    columns.update({"v(vrefh)": 0.8 + 16 * lsb * flat, "v(vrefl)": 0.8 - 16 * lsb * flat, "v(vbn)": 0.4 * flat,
+                    "v(vbp)": 0.5 * flat, "v(vdda)": vdda * flat, "v(vssa)": vssa * flat})
+    data = np.column_stack(list(columns.values()))
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(columns), comments="")
+    return path
+
+
+def references(shift=None):
+    values = (2 * np.arange(model.PREAMPS) - 31) * LSB
+    return values if shift is None else values + shift
+
+
+def sweeps_of(tmp_path, nominal, vdda, vssa, **options):
+    return {
+        "nominal": model.read_sweep(write_sweep(tmp_path / "nominal.txt", nominal, **options)),
+        "vdda": model.read_sweep(write_sweep(tmp_path / "vdda.txt", vdda, vdda=1.21, **options)),
+        "vssa": model.read_sweep(write_sweep(tmp_path / "vssa.txt", vssa, vssa=0.01, **options)),
+    }
+
+
+def test_sweep_gives_thresholds_gains_and_sensitivities(tmp_path):
+    offsets = np.zeros(model.PREAMPS)
+    offsets[4], offsets[20] = 2e-3, -3e-3
+    nominal = references(offsets)
+    points = model.preamp_points(sweeps_of(tmp_path, nominal, nominal + 0.5e-3, nominal - 0.2e-3))
+
+    expected = np.empty(model.POINTS)
+    expected[0::2] = nominal
+    expected[1::2] = (nominal[:-1] + nominal[1:]) / 2
+    np.testing.assert_allclose(points["thresholds"], expected, atol=2e-6)
+    assert points["lsb"] == pytest.approx(LSB)
+    np.testing.assert_allclose(points["gains"][0::2], 8.0, rtol=0.01)
+    assert np.all(points["gains"][1::2] < 8.0) and np.all(points["gains"][1::2] > 4.0)
+    np.testing.assert_allclose(points["supply_vdda"], 0.05, atol=1e-3)
+    np.testing.assert_allclose(points["supply_vssa"], -0.02, atol=1e-3)
+    # Interpolated latches sit above the direct ones, by half of one preamp's output a LSB away
+    np.testing.assert_allclose(points["common_modes"][0::2], 0.8, atol=1e-6)
+    assert points["common_modes"][1] == pytest.approx(0.8 + 0.3 * np.tanh(8 * LSB / 0.6), abs=1e-5)
+    top = 0.6 * np.tanh(8 * (model.SWEEP_SPAN - 31 * LSB) / 0.6)
+    assert points["clamp_high"][62] == pytest.approx(top, rel=1e-6)
+    assert points["clamp_low"][62] == pytest.approx(-0.6, abs=1e-3)
+
+
+def test_swapped_outputs_fail(tmp_path):
+    sweeps = sweeps_of(tmp_path, references(), references(), references(), swap=True)
+    with pytest.raises(RecordError, match="crosses zero 0 times upwards"):
+        model.preamp_points(sweeps)
+
+
+def test_sweep_with_bias_off_the_rails_fails(tmp_path):
+    path = write_sweep(tmp_path / "sweep.txt", references())
+    text = path.read_text().splitlines()
+    fields = text[5].split()
+    fields[-3] = "2.0"
+    text[5] = " ".join(fields)
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(RecordError, match="v\\(vbp\\) leaves the rails"):
+        model.read_sweep(path)
+
+
+def test_truncated_sweep_fails(tmp_path):
+    path = write_sweep(tmp_path / "sweep.txt", references())
+    path.write_text("\n".join(path.read_text().splitlines()[:500]) + "\n")
+    with pytest.raises(RecordError, match="499 rows, expected 1081"):
+        model.read_sweep(path)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(RecordError, match="no such table"):
+        model.read_sweep(tmp_path / "sweep.txt")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_table_short_line.txt", "line 4 has 2 fields"),
+    ("model_table_garbled.txt", "line 3 is not numeric"),
+    ("model_table_empty.txt", "empty table"),
+])
+def test_garbled_tables_fail(case, message):
+    with pytest.raises(RecordError, match=message):
+        model.read_table(CASES / case, ["v-sweep", "v(p0)"])
+
+
+# LATCH AND NOISE LOGS
+def log_lines(case):
+    return (CASES / case).read_text().splitlines()
+
+
+def test_latch_log():
+    offsets, delay, undecided = model.read_latch_log(log_lines("model_latches.log"))
+    assert offsets[0] == pytest.approx(-1.5e-3) and offsets[62] == pytest.approx(2.25e-3)
+    assert delay == pytest.approx(358.5e-12) and undecided == 2
+
+
+def test_truncated_latch_log_fails():
+    lines = log_lines("model_latches.log")
+    with pytest.raises(RecordError, match="latch_trip: 62 lines of 63"):
+        model.read_latch_log([line for line in lines if not line.startswith("latch_trip 40 ")])
+
+
+def test_latch_outside_bracket_fails():
+    lines = [line.replace("latch_trip 62 2000 2500", "latch_trip 62 23800 24000") for line in log_lines("model_latches.log")]
+    with pytest.raises(RecordError, match="points 63 have latch trip points outside"):
+        model.read_latch_log(lines)
+
+
+def test_noise_log():
+    preamp = model.read_noise_log(log_lines("model_noise.log"))
+    assert preamp["time_constant"] == pytest.approx(2.114e-9)
+    assert preamp["noise_rms"] == pytest.approx(1394.2e-6 / 8.74, rel=1e-3)
+
+
+def test_silent_poly_resistor_fails():
+    lines = [line.replace("rppd_noise 0 1.00245", "rppd_noise 0 0") for line in log_lines("model_noise.log")]
+    with pytest.raises(RecordError, match="rppd resistor gives 0 of its thermal noise"):
+        model.read_noise_log(lines)
+
+
+def test_garbled_noise_log_fails():
+    lines = [line.replace("held_noise 0 1394.2", "held_noise 0 nan%") for line in log_lines("model_noise.log")]
+    with pytest.raises(RecordError, match="unreadable line"):
+        model.read_noise_log(lines)
+
+
+# NGSPICE RUNS
+@pytest.fixture
+def blocks(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return model.Blocks(header, netlist, tmp_path / "run", 1.2)
+
+
+def test_deck_that_ends_runs(blocks):
+    lines = blocks.run("good", blocks.deck("good", ["r1 a 0 1k", "i1 0 a 1m", ".control", "op", "let va = v(a)",
+                                                    "echo value 0 $&va", f"echo {model.DONE}", ".endc"]))
+    assert model.read_values(lines, "value", 1)[0, 0] == pytest.approx(1.0)
+
+
+def test_deck_with_error_fails(blocks):
+    with pytest.raises(RecordError, match="bad.log"):
+        blocks.run("bad", blocks.deck("bad", ["r1 a 0 1k", ".control", "op", "let x = v(nowhere)",
+                                              f"echo {model.DONE}", ".endc"]))
+
+
+def test_deck_without_end_mark_fails(blocks):
+    with pytest.raises(RecordError, match="no end mark"):
+        blocks.run("short", blocks.deck("short", ["r1 a 0 1k", ".control", "op", ".endc"]))
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(RecordError, match="no such file"):
+        model.Blocks(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2)
