@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/encoder.sv rtl/encoder_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv test signoff check ramp supply-rails crossings clean
+.PHONY: all rtl venv gds picture test signoff check ramp supply-rails crossings clean
 
 all: rtl venv
 
@@ -30,13 +30,29 @@ $(VENV)/done: requirements.txt | $(BUILD)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+# SLICE LAYOUT
+# The GDS is built from layout/slice.py and never committed.
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SLICE_GDS := $(BUILD)/gds/slice.gds
+
+gds: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/slice.py cells/slice.spice cells/latch.spice
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/slice.py -rd out=$@
+
+# The picture is committed, so it is remade only on request.
+picture: $(SLICE_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/picture.py -rd gds=$(SLICE_GDS) -rd out=doc/slice_layout.png
+
 # TESTS
 test: rtl venv
 	$(PYTHON) -m pytest
 
 # SIGN-OFF
 # Every configuration in signoff/ runs whole, and any FAIL or ERROR fails the target.
-signoff: rtl venv
+signoff: rtl venv gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
@@ -50,11 +66,12 @@ ramp: rtl venv
 	signoff sim signoff/lahflash6.toml ramp --corner typ_1p20V_27C $(RAMP_AT) --at passes=2
 
 # SUPPLY NOISE ON EACH RAIL ALONE
-# Both segments with all four passes, about twice the ramp. Results go in doc/design_notes.rst.
+# Both segments with all four passes, about twice the ramp, so tb/rails.toml
+# doubles the bench's time limit. Results go in doc/design_notes.rst.
 CORNER ?= typ_1p20V_27C
 
 supply-rails: rtl venv
-	signoff sim signoff/lahflash6.toml ramp --corner $(CORNER) $(RAMP_AT) --at passes=4 --out build/signoff/supply_rails_$(CORNER)
+	signoff sim tb/rails.toml ramp --corner $(CORNER) $(RAMP_AT) --at passes=4 --out build/signoff/supply_rails_$(CORNER)
 
 # CROSSINGS
 # Each block's shortest bench at the corners that the three sign-off corners
@@ -77,6 +94,22 @@ $(CROSSING_TARGETS): crossing-%:
 	@signoff sim tb/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
 		--out $(BUILD)/signoff/crossings/$(subst @,-,$*) > $(BUILD)/signoff/crossings/$(subst @,-,$*).log 2>&1; \
 		status=$$?; cat $(BUILD)/signoff/crossings/$(subst @,-,$*).log; exit $$status
+
+# ENCODER LOGIC AND FLOW
+# The flow works in build/flow, and the image of doc/ is drawn from that run's layout.
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/encoder/base
+
+.PHONY: logic-bench encoder-flow encoder-image
+
+logic-bench: venv
+	$(PYTHON) -m lahflash6.logic --work $(BUILD)/logic
+
+encoder-flow: venv
+	$(PYTHON) -m lahflash6.flow --work $(BUILD)/flow
+
+encoder-image: encoder-flow
+	klayout -zz -r flow/routed_image.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
+		-rd layers=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd image=doc/encoder_routed.png -rd size=600
 
 clean:
 	rm -rf $(BUILD)

@@ -178,6 +178,25 @@ moved against the quiet pass of the same run:
 No code moved by more than 1 LSB, which meets the specification's limit but leaves
 no margin. The slow and fast corners have not been run with the rail-alone passes.
 
+Each rail alone at slow and fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make supply-rails CORNER=fast_1p32V_85C`` and ``CORNER=slow_1p08V_m40C`` ran side by
+side with the present cells (the 1 um PMOS track switches, schematic, a clean clone
+of commit 9290428, 2026-12-23), while up to four other runs shared the machine.
+
+At fast, both segments met every row in all four passes. No code moved in the
+in-phase pass, with vdda alone or with vssa alone, the ramp had no error, no
+missing code and no reversal, and the analog power was 10.53 and 10.55 mW. Each
+segment took about 85 minutes.
+
+At slow, both segments stopped at the ramp bench's 95-minute limit before their
+fourth pass was done, so the slow corner has no rail-alone figure. The two-pass
+ramp at slow takes 57 minutes, and four passes need about twice that. The target
+now runs through ``tb/rails.toml``, which includes the sign-off configuration and
+doubles its time limits, and has not been run again at slow. The typical corner
+with the rail-alone passes was run only with the first latch (above).
+
 Run times
 ---------
 
@@ -372,6 +391,70 @@ of track: the gates have followed the first stage's source down during the hold
 phase, and the larger, trickle-biased pair needs more charge back. The row stays
 pending. The fix is to be found on the latch side (less gate charge returned at
 the start of track), not by easing the preamp.
+
+Step recovery and the track switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate charge was not the cause. We took the offset bench's bottom slice with
+its ladder, bias loop and clock driver, held the input at +30.75 LSB for three
+periods and stepped it 0.25 ns before a sampling edge to a level near the first
+direct point, then swept that level in quarter-LSB steps and read the decision
+of the second conversion against one long after (scratch deck run through
+``signoff sim`` at slow, schematic, no mismatch). The preamp output had come
+within 9 mV of its final value by the second sampling edge, but the latch gates
+lagged it by a further 20 to 40 mV. At 0.6 V common mode and 1.08 V the NMOS
+switch has under 0.5 V of gate drive, and the 0.5 um PMOS alone could not carry
+the gates through a full-scale swing in one track phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track switches, NMOS / PMOS
+     - Trip point of the second conversion below the settled one
+   * - 0.5 / 0.5 um
+     - about 1 LSB
+   * - 1 / 0.5 um
+     - about 0.75 LSB
+   * - 0.5 / 1 um
+     - about 0.25 LSB
+   * - 1 / 1 um
+     - about 0.25 LSB
+
+A single level with both switches at 0.75 um was still decided wrongly, as with
+0.5 um.
+
+The latch now has 1 um PMOS switches and keeps 0.5 um NMOS ones. With it the
+step bench reads 1 LSB at slow (``signoff sim ... step --corner slow_1p08V_m40C``,
+schematic, 10 minutes), which meets the row. The switches' extra diffusion loads
+the preamp a little, and the other rows were rerun on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - With 1 um PMOS switches
+   * - preamp time constant, fast
+     - 2.46 ns
+     - 2.48 ns (2.52 ns with both switches at 1 um)
+   * - preamp time constant, slow
+     - 1.79 ns
+     - 2.06 ns, since the gates are no longer hidden behind the switch
+   * - latch offset sigma, fast at 1.07 V
+     - 3.42 mV
+     - 3.42 mV
+   * - offset sigma of D_0, fast
+     - 1.95 mV
+     - 1.98 mV
+   * - latch decision, slow at 0.6 V
+     - 3.09 ns
+     - 2.70 ns
+   * - slowest clock edge, slow
+     - 96.6 ps
+     - 96.7 ps
+
+D_0 at fast is left with 1 % of margin and the preamp time constant at fast with
+0.7 %, so neither takes any further load.
 
 Preamp load and time constant
 -----------------------------
@@ -842,6 +925,14 @@ Each latch run took 2.5 to 2.75 minutes of wall time, each clockgen run 45 to
 seconds. The 30 runs took 21 CPU-minutes, 11 minutes of wall time with two runs
 at a time.
 
+With the 1 um PMOS track switches the preamp, latch and clockgen crossings were
+run again (``make -k -j 2`` on those 15 targets, schematic, 10 minutes of wall
+time). The preamp gains are unchanged to 0.02, and its time constant reads
+2.48, 2.35, 2.19, 2.06 and 2.48 ns in the order of the table above, which is
+slower at every crossing and by 0.27 ns at ss with bcs passives. The latch decision is 2.15 to 2.99 ns, 0.2 to 0.7 ns quicker than before and
+still over 1 ns, and the slowest clock edge at ss, 1.08 V and 85 C is 105 ps.
+The same rows stay under ``crossing_runs``.
+
 Sign-off run with the new latch
 -------------------------------
 
@@ -906,3 +997,732 @@ the load of the full run. The limit is now 10 minutes. The operating points of
 the offset trials are the next thing to make cheaper, so that no sample depends on
 source stepping. Every other row was met, or failed only where ``signoff/pending``
 lists it.
+
+Operating points of the offset trials
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the slow samples that fell back, dynamic gmin stepping first stopped on a
+singular matrix at an input device's internal noise node
+(``xpre2.xb2.nsg13_lv_nmos#NOI``), and true gmin stepping then went singular on
+ladder taps. The offset bench now sets ``rshunt=1e12``, a 1 Tohm shunt from every
+node to ground, which keeps the matrix regular while gmin steps. Its current is
+under 2 pA a node, against microamperes in every branch of the slice. In the
+same 30 samples at slow (``signoff sim``, schematic), no operating point used
+source stepping, the longest sample took 45 s against 105 s, and every offset
+came out identical to the run without the shunt (1.74, 1.16, 1.40 and 1.20 mV).
+The 10-minute limit stays as a margin for a loaded machine.
+
+Drawn slice
+-----------
+
+``layout/slice.py`` draws the slice with klayout.db and the kit's nmos and pmos
+PCells (``make gds`` writes ``build/gds/slice.gds``, and ``make picture`` renders
+``doc/slice_layout.png``). The devices sit in five rows, from the bottom: the four
+tails, the four input pairs, the preamp loads and bleeds, the latch PMOS and the
+latch NMOS. Every source and drain strip is taken up on Metal2 to a horizontal
+Metal3 net track in the channel above its row, and every gate is contacted below
+its row and taken down to the channel below. Nets that appear in several channels
+are joined by Metal2 columns placed where no terminal runs. vinp, vinn, vbn, vbp,
+s, sb, l, lb, vdda and vssa run as tracks across the whole width, so that 16
+slices can abut side by side.
+
+Each input pair is one PCell of ten 5 µm / 2 µm fingers on shared diffusion. The
+drains run A, B, B, A, which gives the signal and reference devices fingers 1, 2,
+7, 8 and 3 to 6 about one centroid, and the two end fingers are dummies with gate,
+source and drain on the tail. The tails, the diode loads, the cross-coupled loads
+and the bleeds are interdigitated the same way, two fingers to a drain strip, with
+a dummy on the rail at each end. The latches are drawn device by device from
+``cells/latch.spice``. Each row has its own guard ring: ptap rings on vssa around
+the NMOS rows and ntap rings on vdda, inside one NWell, around the PMOS rows.
+vssa is the only net that taps the substrate. Every drawn W and L equals the
+schematic's.
+
+Second cut
+~~~~~~~~~~
+
+The second cut keeps the rows and the channel routing and changes the placement
+and the routing rules.
+
+* The input pairs set two preamp columns, and each preamp's tails and loads are
+  centred under its own pairs. In the first cut the loads of preamp 1 sat under
+  I_0, 25 µm to the left of its pairs.
+* Each latch is a mirror pair about its tail block. The p side runs from the
+  outer end inwards as switch, input device, release device, cross-coupled NMOS
+  and the NOR devices, and the n side repeats it reversed. The right-hand groups
+  have their strips and gates reversed, so that gp and gn, fa and fb, op and on,
+  and the NOR nodes are mirror images. The trickle device has no partner and sits
+  beside tail1, and the PMOS tail is centred on the same axis.
+* The switches sit at the outer ends with their input strip outermost, and D_j is
+  drawn n side first. p_j then meets at the abutting ends of D_j and I_j, and
+  n_(j+1) at those of I_j and D_(j+1), so each shared input needs only a short
+  track.
+* A latch's mirror nets share one track slot where their tracks do not overlap,
+  and their joining columns are placed as mirror images about the latch's axis.
+  Every full-width phase strap is then equally far from gp and gn.
+* The columns of s, sb, l and lb are placed on I_0's axis. In the first cut they
+  stood at the slice's left edge, beside D_0's n side after the mirroring.
+* A column of a preamp output or a floating latch gate keeps 1.33 µm from the
+  column or riser of another such net or of a phase, as far as two empty tracks.
+  The p and n tracks of one preamp keep two empty slots between them where they
+  run side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted, capacitance only)
+     - First cut
+     - Second cut
+   * - size
+     - 109.75 µm × 80.22 µm
+     - 109.75 µm × 79.77 µm
+   * - slice.area_um2
+     - 8,805 µm²
+     - 8,754 µm²
+   * - slice.wiring_fF
+     - 899 fF
+     - 876 fF
+   * - p0, n0, p1, n1 in total
+     - 54, 47, 47 and 58 fF
+     - 42, 41, 40 and 49 fF
+   * - p0 to n0, p1 to n1
+     - 12.3 and 11.4 fF
+     - 6.4 and 7.2 fF
+   * - p0, n0, p1, n1 to vdda
+     - 15.6, 17.1, 15.6 and 16.3 fF
+     - 17.5, 17.3, 17.8 and 17.5 fF
+   * - l to gp and to gn, D_0, I_0, D_1
+     - 0.95/0.59, 0.73/0.38, 0.83/0.16 fF
+     - 0.47/0.47, 0.36/0.36, 0.47/0.47 fF
+   * - s to gp and to gn, D_0, I_0, D_1
+     - 0.20/0.06, 0.43/0.05, 0.22/0.43 fF
+     - 0.12/0.06, 0.12/0.12, 0.12/0.12 fF
+
+The capacitances are sums over ``build/extracted/slice.spice`` from ``signoff
+extract signoff/slice.toml slice``. sb couples 0.01 fF to every gate and lb none.
+D_0 is the one latch left with an unequal pair. Its gn lies at the slice's left
+edge, next to the row's guard ring, and carries 11.4 fF against 10.3 fF on gp,
+most of the difference to vssa, with 0.06 fF less from s.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* KLayout ends a ``-r`` script with status 0 when it raises an exception, and the
+  first script stopped on an unplaceable column without a word. The script now
+  prints the trace and leaves with status 1, so ``make gds`` stops.
+* The first LVS (``signoff extract signoff/slice.toml slice``) counted 58 NMOS
+  against 54. The input-pair dummies had their gates on vssa and their diffusion on
+  the tail, so they were real devices between two nets. Their gates now sit on the
+  tail as well, and the match drops them as shorted dummies.
+* The first DRC (``signoff run signoff/slice.toml --only drc``) found 232 Metal1
+  areas under the 0.09 µm² of M1.d, all of them 0.29 µm gate landings, and Metal2,
+  Via2 and Metal3 off the 5 nm grid where a join column or a label sat at an odd
+  nanometre. Gate landings are now 0.29 µm × 0.33 µm, and columns and labels are
+  placed on a 10 nm grid. The second run was clean.
+* In the second cut, mirrored placement alone left D_0 and D_1 unequal, with 1.89
+  fF from l on D_0's gn against 0.20 fF on gp and 6.5 fF from p1 on D_1's gp
+  (extracted). The l column stood at the left edge beside D_0's n side, and the
+  p1 column ran beside D_1's gp riser, since a column only kept the Metal2
+  spacing. Quiet nets and phases now keep 1.33 µm from each other's columns, and
+  the phase columns moved to I_0's axis.
+* The first try of that clearance applied it to every net beside a quiet one, and
+  no free column was left across the latch NMOS row. It now applies between quiet
+  nets and phases only.
+* Mirror columns for D_0's gn were first not found at all. The latch PMOS were
+  centred on the middle of the NMOS section, which the trickle device shifts off
+  the mirror axis, so the PMOS terminals were not mirror images about it. The PMOS
+  tail is now centred on the axis of the NMOS tail block.
+
+Preamp time constant after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tb/slice.sp`` holds the slice alone with the real bias block, the phases held in
+track through 50 ohm, all four taps at 0.8 V through 100 ohm and the inputs through
+200 ohm. A bridge latch hangs on n0 and another on p1, as in the array, so that
+every preamp output carries two latch inputs. It prints the time constant of each
+preamp from the -3 dB point of its differential output, and ``tau_ns`` is the
+larger of the two.
+
+The first extracted run at typical gave 4.04 ns against 2.41 ns on the schematic
+(``signoff sim signoff/slice.toml slice``, with and without ``--schematic``). Each
+preamp output carried 60 to 80 fF of wiring, 19 fF of it to its own partner, which
+counts twice for a differential signal. We gave the four preamp outputs an empty
+track slot on each side in every channel, which brought the p to n coupling to
+12 fF and the time constant to 3.59 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Typical
+     - Slow
+     - Fast
+   * - first cut, as recorded then
+     - 3.51 ns
+     - 2.62 ns
+     - 3.48 ns
+   * - first cut, rerun with the present latch
+     - 3.51 ns
+     - 2.96 to 3.51 ns
+     - 2.96 to 3.51 ns
+   * - second cut, columns and mirrored latches
+     - 3.27 ns
+     - 2.75 ns
+     - 3.26 ns
+   * - second cut, two empty slots between p and n
+     - 3.22 ns
+     - 2.71 ns
+     - 3.21 ns
+
+All rows are ``signoff run signoff/slice.toml`` on the extracted slice. The
+first cut's rerun printed only its largest value, at typical, and its smallest,
+without the corner. The 2.5 ns row is
+still missed at every corner, by 0.72 ns at typical.
+
+Each preamp output still carries about 17.5 fF to vdda and 6.4 to 7.2 fF to its
+partner. We have not split these figures by place. The likely places are the
+load row, where p and n strips alternate with vdda strips inside the NWell, the
+risers that cross the latch PMOS row and its NWell, and the cross-coupled loads.
+The pairs row also spreads each output over 35 µm of track, since every pair
+puts one output on both of its end fingers. The schematic was sized with 6 fF of
+wire on each output, and the drawn outputs carry 40 to 49 fF. The row needs more preamp bandwidth, which
+``cells/preamp.spice`` has to give, or a layout that stacks the load devices
+over their own pair fingers. Neither is done here.
+
+Planted layout fault
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/slice_gate_strap_swap.patch`` straps the second finger of each input
+pair to the reference gate track, so one vinp finger sits on vrp and one vinn
+finger on vrn in both preamps. In ``signoff run signoff/slice.toml`` the faults
+check rebuilt the GDS from the patched copy and LVS caught it (58 NMOS against 54,
+and the reference ports with one extra gate each). The patch was brought to the
+second cut's line numbers and is caught with the same report.
+
+Run times of the drawn slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wall times on one thread, while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - ``make gds``
+     - 2.4 s
+   * - ``signoff extract signoff/slice.toml slice``
+     - 1.3 s
+   * - DRC alone (``--only drc``)
+     - 6 to 9 s
+   * - ``signoff run signoff/slice.toml``, whole, with the fault and the slice bench at three corners (extracted)
+     - 12 to 15 s
+   * - ``signoff sim signoff/slice.toml slice`` at typical (extracted)
+     - 3.7 s
+   * - ``signoff sim signoff/lahflash6.toml offset --samples 3`` at typical (extracted slice, first cut)
+     - 2.5 min
+   * - the same, second cut (``build/signoff/layout2_offset``)
+     - 2.5 min
+   * - the same with the schematic slice (``build/signoff/layout2_offset_schematic``)
+     - 1.5 to 1.6 min
+
+Offset bench with the extracted slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its layout key set in ``signoff/lahflash6.toml``, the offset bench simulates
+the extracted slice. ``signoff sim signoff/lahflash6.toml offset --corner
+typ_1p20V_27C --samples 3`` gave these trip points against the ideal thresholds,
+beside the same three samples on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Schematic
+     - Extracted, first cut as first drawn
+     - Extracted, first cut with empty slots
+   * - first direct, D_0
+     - 0.69 to 3.31 mV
+     - -8.31 to -7.19 mV
+     - -2.31 to 0.56 mV
+   * - interpolated, I_0
+     - 0.31 to 2.19 mV
+     - -8.06 to -7.06 mV
+     - -3.31 to -2.31 mV
+   * - second direct, D_1
+     - -0.94 to 2.69 mV
+     - -15.06 to -11.69 mV
+     - -6.69 to -4.31 mV
+   * - bridge latch, I_1 (schematic in every run)
+     - -0.94 to 0.81 mV
+     - -0.81 to 0.94 mV
+     - -1.31 to 1.69 mV
+
+The σ of three samples met the 2 mV rows in every run (1.59, 0.54 and 1.28 mV on
+the first cut), but three samples say little about σ, and the shift of the mean
+is the larger problem.
+
+* Cause: in the first layout the l track ran beside the latches' sampled gates gp
+  on one side only, 2.1 to 2.4 fF against 0.3 to 0.6 fF on gn. Those gates float
+  from the sampling edge on, so the l edge moves one input of each latch by tens of
+  millivolts before the decision.
+* Fix, in part: the gp and gn tracks kept an empty slot on each side, which cut
+  the l coupling to 0.72 to 0.95 fF on gp and 0.16 to 0.61 fF on gn. The
+  remaining imbalance still moved D_1 by about 6 mV at the input.
+
+The second cut draws the latches as mirror pairs (see above). The same bench was
+run with the layout key set (``build/signoff/layout2_offset``) and without it
+(``build/signoff/layout2_offset_schematic``), with the present cells. The key
+was then taken out again, so ``signoff/lahflash6.toml`` still simulates the
+schematic slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Schematic, samples 1 to 3
+     - Extracted second cut, samples 1 to 3
+     - Shift of the mean
+   * - D_0
+     - 0.69, 3.44, 0.69 mV (mean 1.60)
+     - 1.94, 2.69, 1.31 mV (mean 1.98)
+     - +0.38 mV
+   * - I_0
+     - 0.31, 1.06, 2.19 mV (mean 1.19)
+     - 0.44, -0.19, -0.06 mV (mean 0.06)
+     - -1.13 mV
+   * - D_1
+     - -0.31, -1.06, 2.69 mV (mean 0.44)
+     - -0.69, -2.31, 1.06 mV (mean -0.65)
+     - -1.08 mV
+   * - I_1 (schematic in both)
+     - -0.94, -0.06, 0.81 mV (mean -0.06)
+     - 1.31, -1.44, 1.19 mV (mean 0.35)
+     - +0.42 mV
+
+The means now lie within 1.13 mV of the schematic's, against 5 to 6 mV for D_1 on
+the first cut. This is at the resolution of three samples. The bridge latch I_1
+is a schematic latch in both runs and still moved by up to 2.25 mV in one sample,
+so the two netlists do not draw the same mismatch for a given sample. The σ of
+the three samples was 0.69, 0.33 and 1.69 mV for D_0, I_0 and D_1. The
+extracted run also counts each output's wiring twice, because ``tb/offset.sp``
+still puts its 6 fF strap estimate on p0, n0, p1 and n1. Neither the slow nor the
+fast corner was run with the second cut.
+
+What the drawn slice still needs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted slice does not yet stand in ``signoff/lahflash6.toml``. Its time
+constant needs about a third more gain-bandwidth from the preamp at equal gain.
+The preamp has 27 % of the power row left (8.75 of 12 mW at typical), so the
+plain lever is tail current, about 110 uA in place of 80 uA, with the bleeds and
+the bias loop's quarter-size replica scaled to follow. That would add about
+2.3 mW. Load and bleed devices can't be made smaller instead, since the first
+direct point at fast has 1 % of offset margin left. The output strap estimates
+in ``cells/flash.spice`` and ``tb/offset.sp`` go when the extracted slice stands
+in, since its netlist carries the wiring itself. The operating-point probes of
+the ramp bench name nets inside the slice (``xslice0.xpre0.taila``), which the
+flat extracted netlist renames (``xpre0_taila``), so they change at the same time.
+
+Encoder logic bench and flow
+----------------------------
+
+The encoder has two command benches, ``logic`` and ``flow``, each run once with
+no corner. ``python3 -m lahflash6.logic`` builds two Icarus benches
+(``iverilog -g2012 -Wall``) against ``rtl/encoder.sv``, and exits non-zero when a
+build or a run fails or when a bench does not print its figures and its last line.
+
+``tb/logic/encoder_check.sv`` compares the code with a cycle model at every
+falling edge. The model moves every one of a word to the bottom (0010111 becomes
+0001111) and takes the top of that thermometer, so it shares no code with the
+ones count of the RTL. It also holds both registers clear until the second rising
+edge after reset release, as the synchroniser does. The words are:
+
+- every thermometer code, rising and then falling (128 words),
+- every single bubble of every code (4,032 words),
+- every double bubble of every code (124,992 words),
+- reset asserted mid-period and 0.2 ns after a rising edge, in the middle of a run,
+- 2,000 random words from a fixed seed.
+
+Each bubbled word is also held to its ideal count, one LSB for each bubble at
+most. The bench made 131,194 checks.
+
+``tb/logic/encoder_reset.sv`` starts with rst_n and therm unknown and the clock
+stopped, asserts reset, runs the clock under reset with therm still unknown,
+releases it with a known word, and asserts it again with therm unknown. It counts
+the x and z bits of the code at 17 sample points.
+
+The flow runs the stock OpenROAD flow scripts on the ihp-sg13g2 platform from
+``flow/config.mk``, with yosys reading the RTL through read_slang. The runner
+``python3 -m lahflash6.flow`` calls ``make finish`` with ``NUM_CORES=1`` and
+its work folder (``$SIGNOFF_DIR`` under signoff, ``build/flow`` from ``make
+encoder-flow``), and then times the routed block with ``flow/timing.tcl``, once
+for each library. That session reads ``6_final.odb``, ``flow/encoder.sdc`` and
+the flow's own OpenRCX extraction ``6_final.spef``, propagates the clock and sets
+derates of 0.95 early and 1.05 late on cells and nets. Only one set of
+extraction rules comes with the platform, so the same SPEF is used with the slow
+(1.08 V, 125 C) and the fast (1.32 V, −40 C) library. The router violation count
+is the last count of the detailed route log, which must agree with the markers
+in ``5_route_drc.rpt``. Fill cells go in after detailed routing in the stock
+flow, and no DRC of the filled layout is run by this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - clk
+     - 10 ns, uncertainty 0.2 ns setup and 0.05 ns hold
+   * - therm[62:0]
+     - 3.5 ns max and 0.3 ns min after the falling edge
+   * - code[5:0]
+     - 2.0 ns max and 0 ns min
+   * - rst_n
+     - false path, released through the synchroniser
+   * - drive and load
+     - sg13g2_buf_1 on every input, 10 fF on every output
+
+The thermometer is launched from the falling edge because the RS latches change
+after the comparators decide. The 3.5 ns is the slowest latch decision measured
+at slow (3.09 ns) rounded up, and the RS latch's own delay was not measured. The clock tree uses a cluster size of 8 and a buffer
+distance of 100 µm, the flow repairs at both library corners with a hold margin
+of 0.1 ns, and routing uses tracks on the cells' 0.48 by 0.42 µm grid with a
+layer adjustment of 0.3. The block has 71 registers and 436 multi-input gates on
+a 190.7 µm square die (9,712 µm² of cells, 41% utilisation).
+``doc/encoder_routed.png`` is drawn from the routed GDS by ``make
+encoder-image``, with the TopMetal layers hidden.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - logic.failures
+     - 0
+     - 0
+   * - logic.reset_unknowns
+     - 0
+     - 0
+   * - flow.route_violations
+     - 0
+     - 0
+   * - flow.setup_slack_slow_ns
+     - 1.541
+     - ≥ 0
+   * - flow.hold_slack_slow_ns
+     - 0.587
+     - ≥ 0
+   * - flow.setup_slack_fast_ns
+     - 1.414
+     - ≥ 0
+   * - flow.hold_slack_fast_ns
+     - 0.218
+     - ≥ 0
+
+The figures are from ``signoff sim signoff/lahflash6.toml logic flow --corner
+typ_1p20V_27C -j 1``, which took 2 min 36 s of wall time with other work on the
+machine. The logic bench took about 35 s and the flow 121 s, of which detailed
+routing took 63 s and global routing 16 s. The worst setup path at both corners
+is a thermometer input into its register. It has less slack at fast, because the
+input delay is counted from the ideal clock and the capture register's clock
+arrives earlier there. The worst hold path at both corners is a thermometer
+register into the code register. ``make encoder-image`` reran the flow in
+``build/flow`` and gave the same figures.
+
+The planted fault ``tests/faults/encoder_count_skips_top.patch`` stops the ones
+count one point short. Applied by hand to a copy of the project, it gave
+``failures = 6922`` in ``signoff sim ... logic`` (36 s), so logic_bench failed
+there. ``signoff run --only faults`` was not used, because it starts a clean run
+of every row of the specification, the ramp included. The pytest cases also
+apply a second deliberate bug from ``tests/cases/``, a code register left out of
+the reset, which the reset test counts as 66 unknown bits.
+
+We met three failures on the way:
+
+- The first flow run used every core, since the flow takes ``NUM_CORES`` from
+  nproc. The runner now passes ``NUM_CORES=1``. With other work on the machine,
+  the single-thread flow of ``make encoder-image`` took 2 min 10 s and the first
+  run on all cores 2 min 32 s.
+- ``check_setup`` reported rst_n without an input delay. It now has one beside
+  its false path.
+- The failure lines of both benches printed ``$time`` in picoseconds with a ns
+  label. They print ``$realtime`` in ns now.
+
+SNDR model
+----------
+
+The model (``lahflash6/model.py``) and its command bench (``tb/model.py``) carry
+the SNDR rows. For each corner and mismatch sample the bench runs three ngspice
+decks on signoff's header and netlist, so every figure below is from the model
+with parameters from the schematic.
+
+* The ladder, bias loop and 32 preamps are swept in DC from -0.27 to 0.27 V
+  differential in 0.5 mV steps, at the corner's supply and again with vdda or vssa
+  10 mV higher. Each of the 63 points gets its threshold (the crossing of the two
+  preamp outputs that its latch compares, at the pin voltages of the same run), its
+  gain at the crossing, its clamp (the extremes of the sweep), its latch common
+  mode and its threshold shift per volt of each rail.
+* The 63 latches, driven by the real clock driver, are bisected together over
+  ±24 mV at their inputs in eight trials, each latch at its own point's common
+  mode behind 15 kohm and 40 fF a side. This also gives the delay from the clock
+  pin to the opening of the isolation switches, which is the model's sampling
+  instant.
+* Preamp 15 with its two latches in track gives the time constant (AC) and the
+  comparator noise. The noise is an estimate from ``.noise``, integrated at the
+  latch's gates from 10 kHz to 100 GHz and referred to the input by the gain,
+  since ngspice's devices make no noise in transient.
+
+The model then converts a 9.956 MHz sine (2039 cycles in 16384 samples) at
+-1 dBFS of the pins' full scale. Each point is a hard clamp and one pole, and the
+codes count the ones of the 63 decisions as the encoder does. The ``sndr_db``
+figure carries the specification's 30 mVpp, 20.2 MHz square wave on vdda and vssa
+in phase. ``sndr_quiet_db`` leaves it out and ``sndr_noiseless_db`` leaves out the
+comparator noise as well.
+
+Failures met on the way:
+
+* The first run of the sweep deck was reported as failed, because the log check
+  took the "singular matrix" warnings that ngspice prints during gmin stepping for
+  an error. The offset bench meets the same warnings with a sound operating point.
+  The check now fails on errors, aborted runs, "timestep too small", failed
+  measures and no convergence, and on a log without the deck's end mark. Instead of
+  trusting the solver, the sweep fails when vbn or vbp leaves the rails at any point.
+* The sign-off options select KLU, which breaks ``.noise``, so the noise deck sets
+  ``.option sparse`` after the header. Its log shows Sparse 1.3. The same deck
+  checks an rppd resistor (w = 1 um, l = 20 um) against 4kTR, and the bench fails
+  when the ratio is more than 20 % from 1. It read 1.002 at every run.
+
+``signoff sim signoff/lahflash6.toml model --samples 3 -j 1`` (model, schematic
+parameters, one run at a time, 2026-12-23) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - SNDR, with supply noise
+     - 34.61 to 34.97 dB
+     - 35.22 to 35.41 dB
+     - 34.76 to 34.93 dB
+   * - SNDR, quiet supply
+     - 34.61 to 34.97 dB
+     - 35.22 to 35.41 dB
+     - 34.75 to 34.93 dB
+   * - SFDR
+     - 46.5 to 48.2 dB
+     - 48.2 to 49.1 dB
+     - 46.4 to 48.4 dB
+   * - Largest DNL, from the sine's histogram
+     - 0.45 to 0.57 LSB
+     - 0.45 to 0.53 LSB
+     - 0.45 to 0.57 LSB
+   * - Trip point σ, all 63 points
+     - 1.31 to 1.48 mV
+     - 1.28 to 1.44 mV
+     - 1.34 to 1.59 mV
+   * - Latch offset σ at its input
+     - 2.75 to 3.20 mV
+     - 2.55 to 2.82 mV
+     - 2.96 to 3.61 mV
+   * - Preamp time constant
+     - 2.39 to 2.68 ns
+     - 1.75 to 2.11 ns
+     - 2.42 to 2.56 ns
+   * - Comparator noise, estimate from .noise
+     - 213 to 232 µV
+     - 159 to 176 µV
+     - 273 to 285 µV
+   * - Largest supply sensitivity, vdda
+     - 0.53 mV/V
+     - 4.8 mV/V
+     - 0.52 mV/V
+   * - Wall time a sample
+     - 80 to 83 s
+     - 90 to 95 s
+     - 72 to 75 s
+
+Every sample meets the specification's 33 dB. The stretch row's 35 dB is met at
+slow and missed at typical and fast, by up to 0.39 dB. The mismatch sets the
+figure, since the comparator noise costs less than 0.05 dB and the supply noise
+moves it by less than 0.01 dB. The trip point σ agrees with the offset bench's 1.2 to 2.0 mV,
+and the latch σ with the latch offset bench's 2.8 to 3.4 mV near the same common
+modes.
+
+Of each sample's time, the latch bisection takes 56 to 74 s, the three sweeps 12
+to 19 s, and the noise deck and the model about 2 s. The nine samples took 12.4
+CPU-minutes, about 1.4 a sample against the plan's 3 minutes a run. The bench's
+time limit is 6 minutes, which leaves room for a loaded machine.
+
+The preamp gain from AC ranged from 7.5 to 8.7 over the three samples at slow,
+with the time constant following it. We take this to be the mismatch of the
+cross-coupled loads, which cancel most of the diode conductance. The model takes
+one time constant for all points from that preamp, a sampling instant common to
+all points, and DC supply sensitivities. The planted fault on this row and the
+agreement with the transistor ramp follow below.
+
+Planted fault on the SNDR row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first slip tried was one preamp tail (``xtb``) at half its length. Applied by
+hand to a copy, ``signoff sim ... model --corner typ_1p20V_27C --samples 2``
+gave 34.9 and 35.5 dB (model, with parameters from the patched schematic), so
+the model bench does not see it. The two tails of a
+preamp feed pairs whose outputs are summed, so a stronger tail B moves the
+threshold only through the small difference between the input and reference
+common modes, and the loop's bleeds take the extra current.
+
+The fault kept is ``tests/faults/ladder_segment_double.patch``: the full ladder
+segment between taps 15 and 16 drawn 2.6 um long, as two units in series would
+be. Every preamp's reference spans that segment, so the codes at mid-scale widen
+and the rest narrow. The same run gave 31.85 and 32.75 dB (model) against
+33 dB, and in the sign-off run of 2026-12-23 the faults check, which runs the row
+at all three corners, caught it.
+
+Agreement bench
+---------------
+
+The agreement rows compare the model with the transistor ramp at typical. The
+command bench ``tb/agreement.py`` runs once for each segment and works in three
+steps, all in the run's own folder:
+
+* The model's block simulations (array sweep, latch bisection, noise deck) run
+  through ``model.simulate``, the code path of the SNDR model. The rows have no
+  samples, so signoff gives the header without mismatch.
+* The transistor deck ``tb/agreement.sp`` converts the segment's 67 levels in the
+  quiet pass only (``passes = 1``, two held conversions), with the encoder
+  cosimulated. It reuses ``tb/converter.inc`` and ``tb/staircase.inc``, so the
+  levels are set from the pin voltages as in the ramp bench. The bench writes the
+  includes out in place, drops the cells that signoff's netlist defines and appends
+  the segment after everything, as signoff does for a plain deck. The cosimulation
+  image is copied into the run folder, because ngspice lowercases the ``sim_args``
+  path and the folder name holds capitals.
+* The record is checked as the ramp measurement checks it (number of conversions,
+  each level at its place in pin LSB). The model then converts the record's own
+  source voltage, scaled from the record's pin LSB at each sampling edge to the
+  model's, at the model's own sampling instant and without comparator noise. Only
+  the 67 judged conversions are compared.
+
+``signoff sim signoff/lahflash6.toml agreement --corner typ_1p20V_27C -j 2 --out
+build/signoff/agreement_check`` ran both segments side by side (model against
+schematic, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Segment 1
+     - Segment 2
+   * - equal codes
+     - 100 % (67 of 67)
+     - 100 % (67 of 67)
+   * - largest difference
+     - 0 LSB
+     - 0 LSB
+   * - transistor codes against the ideal quantiser
+     - 0 LSB
+     - 0 LSB
+   * - pin LSB, record and model sweep
+     - 7.6255 mV, 7.6255 mV
+     - 7.6255 mV, 7.6255 mV
+   * - block simulations
+     - 81 s
+     - 77 s
+   * - transistor segment, 77 periods
+     - 26.6 min
+     - 27.2 min
+
+Both rows are met. The machine's load average was about 8 when the runs started.
+The bench's time limit is 60 minutes, about twice the longer run.
+
+Without mismatch the model's trip points sit within 0.012 mV (0.002 LSB) of the
+ideal thresholds, and the latch bisection gives a common offset of -0.094 mV, which
+is the middle of its last interval. Every level lies a quarter of the pin LSB from a
+threshold, so a model threshold would have to be wrong by more than about 1.9 mV,
+or its pole slower than about 16 ns, before one code differs. The comparison
+therefore catches a gross error of the model (a sign, a factor of 2 on the trip
+points or the levels, an LSB from the wrong pins), not a small one. The tests in
+``tests/test_agreement.py`` move one threshold by half an LSB and find exactly one
+code off, with its sign.
+
+No failure was met. Before the full runs, a cut of the transistor deck with 2 levels
+in place of 67 ran by hand on a typical header without mismatch (12 periods in
+about 4 minutes), and its record passed the level check. The logs show "redefinition of
+.subckt latch, ignored", since the slice's netlist and the latch cell both carry it,
+and two singular-matrix warnings each, which the ramp bench's logs hold as well.
+
+Sign-off run of 2026-12-23
+--------------------------
+
+``.ci/run`` ran once on a clean clone of commit 09dc2c1 with an empty HOME and
+``../shared`` beside it, on an otherwise idle machine of eight cores. It passed
+(exit 0) in 89 minutes: pytest (175 cases) took 2 minutes, the spec rows of
+``signoff/lahflash6.toml`` 79 minutes, its three planted faults 7.8 minutes, and
+``signoff/slice.toml`` under a minute. Both configurations ended ``SIGNOFF OPEN``.
+The only rows open were the latch decision time (2.70 ns at slow) and the
+extracted slice's time constant (3.22 ns at typical), both on ``signoff/pending``.
+The bias, ladder, encoder and slice faults were all caught.
+
+Wall time of each run, one ngspice thread each, with eight runs sharing the cores
+(schematic unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Typical
+     - Slow
+     - Fast
+   * - ramp, each segment, two passes
+     - 51 min
+     - 57 min
+     - 45 min
+   * - ramp at 100 MS/s, each segment, one pass
+     - 30 min
+     -
+     -
+   * - agreement, each segment (transistor pass and block runs)
+     - 32 min
+     -
+     -
+   * - step
+     - 9.9 min
+     - 11.1 min
+     - 8.2 min
+   * - offset, 30 samples, summed
+     - 14.9 min
+     - 17.0 min
+     - 14.2 min
+   * - model, 3 samples, summed
+     - 4.0 min
+     - 4.0 min
+     - 3.7 min
+   * - latch_offset, 30 samples, summed
+     - 1.9 min
+     - 1.8 min
+     - 1.6 min
+   * - latch
+     - 2.6 min
+     - 3.1 min
+     - 2.9 min
+   * - clockgen, startup
+     - 0.9, 0.7 min
+     - 0.9, 0.7 min
+     - 0.9, 0.8 min
+   * - ladder, loop, preamp
+     - under 5 s
+     - under 5 s
+     - under 5 s
+   * - logic, flow (once)
+     - 39 s, about 2 min
+     -
+     -
+
+The run is inside the 95-minute budget by 6 minutes and three times the
+30-minute aim. The time goes in two waves. The six two-pass ramps fill six cores
+from the start, and the 100 MS/s and agreement runs, 30 and 32 minutes each, only
+found free cores once the fast ramps ended at 46 minutes, so the last of them ended
+at 78 minutes. The faults then reran the SNDR row nine times. A shorter run needs
+a latch that regenerates in fewer time points, or fewer long converter runs, not
+more cores.

@@ -6,7 +6,8 @@ specification and working concrete cases by hand. Nothing in the first review wa
 simulated. Each finding below changed the plan, and each has the bench or run that
 shows whether the design holds. A second reading of the plan added S1 and S2. The
 first transistor cut was then read as netlists and rerun one bench a corner, which
-added F1 to F5 and V1 to V5, and bringing up the new latch added L1.
+added F1 to F5 and V1 to V5, and bringing up the new latch added L1 and L2.
+Drawing the slice added D1 and D2.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +140,14 @@ added F1 to F5 and V1 to V5, and bringing up the new latch added L1.
      - minor
      - Its operating point was a false solution with vbn far above the supply.
        Every operating point now starts from gmin stepping and is checked
-       against the rails.
+       against the rails, and a 1 Tohm shunt on every node keeps gmin stepping
+       clear of singular matrices, so no trial falls back to source stepping.
      - offset bench at every corner
    * - V1
      - A DC analysis after the transient in a deck with d_cosim voids the run.
      - serious
      - The agreement bench runs its block simulations as separate decks.
-     - agreement bench, not built yet (pending)
+     - agreement bench (tb/agreement.py), both segments at typical
    * - V2
      - The jump back to the start of the staircase read as supply noise.
      - serious
@@ -155,7 +157,10 @@ added F1 to F5 and V1 to V5, and bringing up the new latch added L1.
      - An agreement on the converter's own trip points cannot fail.
      - serious
      - The agreement uses the SNDR model's own parameters.
-     - agreement bench and the model's planted fault, not built yet (pending)
+     - agreement bench at typical, both segments, and the ladder fault on the
+       SNDR row. With mismatch off every level sits a quarter LSB from a
+       threshold, so the agreement only sees a model error of about 1.9 mV or
+       more.
    * - V4
      - The run-time budget was short, and a 33-device latch adds 14 % to every
        converter run.
@@ -179,4 +184,35 @@ added F1 to F5 and V1 to V5, and bringing up the new latch added L1.
        cross-coupled loads were trimmed to hold its time constant.
      - latch_offset and latch benches, preamp bench with real latch loads;
        latch decision time is pending
-
+   * - L2
+     - With 0.5 um PMOS track switches the latch gates lag the preamp output at
+       0.6 V common mode and 1.08 V, where neither switch device has much drive.
+       After a full-scale step the first direct point decided wrongly with
+       15 mV at the preamp output, a trip point moved by about 1 LSB, and the
+       step bench read 2 LSB at slow.
+     - serious
+     - PMOS switches of 1 um, which carry the track phase at that common mode.
+       The trip point after the step then moves by about a quarter LSB.
+     - step bench at every corner, step-recovery sweep recorded in
+       doc/design_notes.rst; preamp and latch_offset benches rerun for the load
+       and the offset
+   * - D1
+     - The slice was sized with 6 fF of wiring on each preamp output. Drawn,
+       each output carries 40 to 49 fF (second cut), and the preamp's time
+       constant on the extracted slice is 3.2 ns against 2.5 ns.
+     - serious
+     - Not fixed. The drawn slice does not yet stand in the converter benches.
+       The preamp needs about a third more gain-bandwidth (more tail current,
+       which the bias replica must follow) or a layout that stacks the loads over
+       their pair fingers.
+     - slice row of signoff/slice.toml (extracted), listed in signoff/pending
+   * - D2
+     - The l phase ran beside one latch gate only. Those gates float from the
+       sampling edge on, so the l edge moved one input of each latch and shifted
+       the extracted trip points by up to 6.7 mV.
+     - serious
+     - Each latch is drawn as a mirror pair about its tail, with every phase
+       strap equally far from gp and gn. The extracted means then sit within
+       about 1.1 mV of the schematic's in three samples.
+     - offset bench on the extracted slice, three samples at typical, recorded
+       in doc/design_notes.rst; not yet a CI run

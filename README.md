@@ -59,46 +59,55 @@ cross halfway between the two references.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in the run
-`.ci/run` (`signoff run signoff/lahflash6.toml`) of 2026-12-22 on a clean clone at
-commit 26f1f47, unless the Run column names another. Nothing is drawn or extracted
-yet. Rows marked pending are on `signoff/pending`. That run ended `SIGNOFF FAIL`
-because one offset sample at slow ran past the bench's time limit, which has since
-been raised (see `doc/design_notes.rst`). The offset rows therefore printed no
-figure in that run. Their typical and fast figures are the σ of that run's own 30
-samples, and the slow ones come from `signoff sim ... offset --corner
-slow_1p08V_m40C` with the raised limit.
+Every figure below is from the schematic with estimated wire loads, unless it is
+marked model or extracted, in the run `.ci/run` of 2026-12-23 on a clean clone at
+commit 09dc2c1 with an empty HOME (`signoff run` on `signoff/lahflash6.toml` and
+`signoff/slice.toml`). Both configurations ended `SIGNOFF OPEN`, open only on rows of
+`signoff/pending`, and the run took 89 minutes on eight cores. The SNDR rows are the
+model's, with parameters from block simulations of the schematic at the same corner
+and sample. The drawn slice is checked alone (DRC clean, LVS matched, extracted), but
+its extraction does not yet stand in the converter benches, so the converter rows are
+all schematic.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | Ramp, largest error against the ideal quantiser | ≤ 1 LSB | 0 | 0 | 0 | ramp, both segments |
 | Ramp, missing codes | 0 | 0 | 0 | 0 | ramp, both segments |
 | Ramp, code reversals | 0 | 0 | 0 | 0 | ramp, both segments |
-| Ramp at 100 MS/s, missing codes (stretch) | 0 | 0 | | | ramp, fclk = 100 MHz, one pass |
+| Ramp at 100 MS/s, missing codes (stretch) | 0 | 0 |  |  | ramp, fclk = 100 MHz, one pass |
 | Supply noise in phase, largest code move | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
-| Supply noise on each rail alone (pending) | ≤ 1 LSB | 1 | not run | not run | make supply-rails with the first latch |
-| Step, error of the second conversion (pending) | ≤ 1 LSB | 0 | 2 | 0 | step |
-| Analog power at 80 MS/s | ≤ 12 mW | 8.75 | | | ramp, quiet pass |
-| Offset σ, first direct point | ≤ 2 mV | 1.81 | 1.74 | 1.95 | offset, 30 samples |
-| Offset σ, interpolated point | ≤ 2 mV | 1.22 | 1.15 | 1.30 | offset, 30 samples |
-| Offset σ, second direct point | ≤ 2 mV | 1.40 | 1.41 | 1.46 | offset, 30 samples |
+| Step, error of the second conversion | ≤ 1 LSB | 0 | 1 | 0 | step |
+| Analog power at 80 MS/s | ≤ 12 mW | 8.69 |  |  | ramp, quiet pass |
+| Offset σ, first direct point | ≤ 2 mV | 1.83 | 1.74 | 1.98 | offset, 30 samples |
+| Offset σ, interpolated point | ≤ 2 mV | 1.22 | 1.16 | 1.30 | offset, 30 samples |
+| Offset σ, second direct point | ≤ 2 mV | 1.41 | 1.40 | 1.45 | offset, 30 samples |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.57 | 34.95 | 34.69 | model, 3 samples |
+| Model codes equal to the transistor ramp's | ≥ 95 % | 100.0 |  |  | agreement, both segments |
+| Largest model and transistor code difference | ≤ 1 LSB | 0 |  |  | agreement, both segments |
 | Bias loop phase margin | ≥ 60° | 69.9 | 77.1 | 66.9 | loop |
 | Bias loop start-up to 5 mV | ≤ 2000 ns | 642 | 529 | 773 | startup |
-| SNDR (model, pending) | ≥ 33 dB | | | | model not built |
 | Preamp gain at mid-scale | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
 | Preamp gain at the top of the range | ≥ 6 | 7.86 | 6.88 | 6.66 | preamp |
-| Preamp time constant, two real latches a side | ≤ 2.5 ns | 2.43 | 1.79 | 2.46 | preamp |
-| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.02 | 2.80 | 3.42 | latch_offset, 30 samples |
-| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.71 | 3.10 | 2.61 | latch |
-| Slowest clock phase edge | ≤ 100 ps | 75.4 | 96.6 | 67.1 | clockgen |
-| Clock phase skew across the array | ≤ 20 ps | 5.76 | 5.36 | 5.99 | clockgen |
-| Largest ladder tap error | ≤ 0.1 LSB | 2.56e-6 | 2.58e-6 | 2.54e-6 | ladder |
+| Preamp time constant, two real latches a side | ≤ 2.5 ns | 2.45 | 2.06 | 2.48 | preamp |
+| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.00 | 2.78 | 3.42 | latch_offset, 30 samples |
+| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.40 | 2.70 | 2.32 | latch |
+| Slowest clock phase edge | ≤ 100 ps | 75.1 | 96.7 | 67.1 | clockgen |
+| Clock phase skew across the array | ≤ 20 ps | 5.8 | 5.3 | 6.0 | clockgen |
+| Largest ladder tap error | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder |
+| Logic bench, failed checks | 0 | 0 | | | logic, 131,194 checks |
+| Unknown output bits after reset | 0 | 0 | | | logic, reset test in Icarus |
+| Encoder flow, router violations | 0 | 0 | | | flow |
+| Encoder setup slack, slow and fast library, 5 % derate | ≥ 0 ns | 1.54 and 1.41 | | | flow, 100 MHz clock |
+| Encoder hold slack, slow and fast library, 5 % derate | ≥ 0 ns | 0.587 and 0.218 | | | flow |
+| Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.22 | 2.71 | 3.21 | slice, `signoff/slice.toml` |
 
-The ramp also prints
-the operating point of both pairs of preamps 0 and 31. The run took 71 minutes on
-eight cores. Run times of each bench, the crossing runs and the design failures met
-on the way are in `doc/design_notes.rst`, and the review findings with the runs
-that cover them in `doc/design_review.rst`.
+The logic and flow rows are run once, since no process corner bears on them, and the
+flow times the kit's slow and fast libraries itself. The agreement compares the
+model with the transistor ramp at typical in both segments. The ramp also prints
+the operating point of both pairs of preamps 0 and 31. All four planted faults were
+caught in the same run. Run times of each bench, the crossing runs, the rail-alone
+runs and the design failures met on the way are in `doc/design_notes.rst`, and the
+review findings with the runs that cover them in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -131,10 +140,18 @@ The converter bench `ramp` carries the function, supply noise and power rows. Ea
 run converts one segment of the ramp (`segment` 1 or 2) in a quiet pass and in a
 pass under supply noise (`passes` 2). `make ramp` runs both segments at typical.
 `make supply-rails CORNER=slow_1p08V_m40C` adds the passes with noise on each rail
-alone (`passes` 4) and runs both segments at that corner. `make -k -j 2 crossings`
+alone (`passes` 4) and runs both segments at that corner, through `tb/rails.toml`,
+which doubles the bench's time limit. `make -k -j 2 crossings`
 runs each block's shortest bench at the five corners that the sign-off corners leave
 out, which `tb/crossings.toml` adds. Neither runs in CI, and their results are kept
 in `doc/design_notes.rst`.
+
+`make gds` draws the slice into `build/gds/slice.gds`, which `signoff/slice.toml`
+checks in DRC and LVS and extracts, and `make picture` renders `doc/slice_layout.png`
+from it. `make logic-bench` runs the encoder's self-checking bench and reset test,
+`make encoder-flow` takes the encoder through the kit's OpenROAD flow, and
+`make encoder-image` renders `doc/encoder_routed.png`. The GDS and the flow's
+results stay in `build/`.
 
 ## Layout of the project
 
@@ -142,8 +159,10 @@ in `doc/design_notes.rst`.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | the encoder and its cosimulation wrapper for d_cosim |
-| tb/ | ngspice benches; `converter.inc` is the fixture shared by the converter benches ramp and step |
-| lahflash6/ | measurements on saved waveforms (ramp with its supply noise and power, step) |
-| tests/ | pytest cases for the measurements and the encoder; `faults/` holds the planted test bugs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tb/ | ngspice benches; `converter.inc` is the fixture shared by the converter benches ramp and step; `model.py` and `agreement.py` are command benches; `logic/` holds the encoder's self-checking bench and reset test |
+| lahflash6/ | measurements on saved waveforms (ramp with its supply noise and power, step), the converter model, and the runners of the logic bench and the encoder flow |
+| layout/ | `slice.py`, which draws the slice with klayout.db and the kit's PCells, and the script for its picture |
+| flow/ | configuration, constraints and timing script of the encoder's run through the kit's OpenROAD flow |
+| tests/ | pytest cases for the measurements, the model, the logic runners and the encoder; `faults/` holds the planted test bugs |
+| signoff/ | the sign-off configurations (`lahflash6.toml` for the converter, `slice.toml` for the drawn slice alone), the locked limits and the pending list |
+| doc/ | design review, design notes, the slice layout and the routed encoder |
