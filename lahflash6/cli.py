@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 from .record import RecordError
@@ -25,16 +26,23 @@ def parser(program, description):
     return arguments
 
 
+def work_parser(program, description, work, purpose):
+    """Parser of a command bench that works in SIGNOFF_DIR, or in work outside signoff."""
+    arguments = argparse.ArgumentParser(prog=f"python3 -m lahflash6.{program}", description=description)
+    arguments.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(work)), help=purpose)
+    return arguments
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def run(program, measure):
+def run(program, measure, errors=(RecordError,)):
     """Print the figures of measure(), or one error line and exit status 1."""
     try:
         figures = measure()
-    except RecordError as error:
+    except errors as error:
         print(f"{program}: error: {error}", file=sys.stderr)
         sys.exit(1)
     report(figures)

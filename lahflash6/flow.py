@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -7,6 +6,8 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+from . import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -158,22 +159,13 @@ def measure(work, skip_build=False):
 
 
 def main(argv=None):
-    arguments = argparse.ArgumentParser(
-        prog="python3 -m lahflash6.flow", description="Encoder through the kit's OpenROAD flow, routed and timed."
-    )
-    arguments.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow")),
-                           help="folder for the flow's results, reports and logs")
+    arguments = cli.work_parser("flow", "Encoder through the kit's OpenROAD flow, routed and timed.",
+                                ROOT / "build" / "flow", "folder for the flow's results, reports and logs")
     arguments.add_argument("--skip-build", action="store_true", help="time and count an earlier run of the flow")
     options = arguments.parse_args(argv)
 
     start = time.monotonic()
-    try:
-        figures = measure(Path(options.work), options.skip_build)
-    except (FlowError, OSError) as error:
-        print(f"flow: error: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    cli.run("flow", lambda: measure(Path(options.work), options.skip_build), (FlowError, OSError))
     print(f"flow time: {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 

@@ -1,10 +1,9 @@
-import argparse
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
+
+from . import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "encoder.sv"
@@ -90,21 +89,11 @@ def measure(folder):
 
 
 def main(argv=None):
-    arguments = argparse.ArgumentParser(
-        prog="python3 -m lahflash6.logic", description="Encoder logic bench and reset test under Icarus."
-    )
-    arguments.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")),
-                           help="folder for the images and logs")
+    arguments = cli.work_parser("logic", "Encoder logic bench and reset test under Icarus.",
+                                ROOT / "build" / "logic", "folder for the images and logs")
     options = arguments.parse_args(argv)
 
-    try:
-        figures = measure(Path(options.work))
-    except (LogicError, OSError, subprocess.SubprocessError) as error:
-        print(f"logic: error: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name in ("failures", "reset_unknowns", "checks", "reset_samples"):
-        print(f"{name} = {figures[name]}")
-
+    cli.run("logic", lambda: measure(Path(options.work)), (LogicError, OSError, subprocess.SubprocessError))
 
 if __name__ == "__main__":
     main()
