@@ -1313,12 +1313,33 @@ What the drawn slice still needs
 
 The extracted slice does not yet stand in ``signoff/lahflash6.toml``. Its time
 constant needs about a third more gain-bandwidth from the preamp at equal gain.
-The preamp has 27 % of the power row left (8.75 of 12 mW at typical), so the
-plain lever is tail current, about 110 uA in place of 80 uA, with the bleeds and
-the bias loop's quarter-size replica scaled to follow. That would add about
-2.3 mW. Load and bleed devices can't be made smaller instead, since the first
-direct point at fast has 1 % of offset margin left. The output strap estimates
-in ``cells/flash.spice`` and ``tb/offset.sp`` go when the extracted slice stands
+An estimate from the recorded figures, not a run, shows that tail current alone
+can't give it within the power row:
+
+* At typical the slice bench gave 2.41 ns on the schematic and 3.22 ns extracted,
+  with about 38 fF more on each output. At equal gm that puts about 113 fF on
+  each schematic output, of which 43 fF are the two latch inputs and 6 fF the
+  strap estimate, so the preamp's own devices carry about 64 fF.
+* Scaling every preamp width and current by k keeps the gain and scales gm and
+  the device share by k, while the latch inputs and the wiring stay. The time
+  constant is then 2.41 ns x (64 k + 87 fF) / (113 k fF), which reaches 2.5 ns at
+  k = 1.64, and the fast corner (2.48 ns on the schematic) needs k = 1.74. The
+  drawn wiring would also grow with the devices.
+* The 32 preamps draw 6.1 mW at typical. At k = 1.7 they would draw about
+  10.4 mW, so the converter would need about 13 mW against the 12 mW row.
+
+Load and bleed devices can't be made smaller instead, since the first direct
+point at fast has 1 % of offset margin left. What is left is wiring: the
+preamp outputs need to come down to about 15 fF, with the loads stacked over
+their own pair fingers and the outputs kept off the vdda straps, and a smaller
+rise of tail current (k of about 1.3) then meets 2.5 ns in the same estimate.
+
+The extracted slice also costs run time. The offset bench took 2.5 minutes for
+three samples on the extracted slice against 1.5 to 1.6 minutes on the
+schematic (above). If the 16 slices of the converter benches slowed the ramp by
+the same factor, the two-pass ramp would take 80 to 90 minutes a segment, and CI
+would pass its 120-minute limit. The output strap estimates in
+``cells/flash.spice`` and ``tb/offset.sp`` go when the extracted slice stands
 in, since its netlist carries the wiring itself. The operating-point probes of
 the ramp bench name nets inside the slice (``xslice0.xpre0.taila``), which the
 flat extracted netlist renames (``xpre0_taila``), so they change at the same time.

@@ -7,7 +7,8 @@ simulated. Each finding below changed the plan, and each has the bench or run th
 shows whether the design holds. A second reading of the plan added S1 and S2. The
 first transistor cut was then read as netlists and rerun one bench a corner, which
 added F1 to F5 and V1 to V5, and bringing up the new latch added L1 and L2.
-Drawing the slice added D1 and D2.
+Drawing the slice added D1 and D2, and the planted fault on the SNDR row added
+M1.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +47,9 @@ Drawing the slice added D1 and D2.
      - Input devices in moderate inversion and a load that lifts the output
        common mode to about vdda - 0.45 V.
      - operating point of both pairs of preamps 0 and 31 printed by the ramp
-       bench at every corner; the crossing runs are still pending
+       bench at every corner; the crossing runs in doc/design_notes.rst, which
+       miss the preamp gain row at the 1.08 V, 85 C crossings (listed in
+       signoff/pending)
    * - R4
      - 10 ohm at each reference pin shrinks every reference by about 1.2 %, so
        an ideal-ladder model reads 22 of 132 ramp levels one code off.
@@ -202,9 +205,10 @@ Drawing the slice added D1 and D2.
        constant on the extracted slice is 3.2 ns against 2.5 ns.
      - serious
      - Not fixed. The drawn slice does not yet stand in the converter benches.
-       The preamp needs about a third more gain-bandwidth (more tail current,
-       which the bias replica must follow) or a layout that stacks the loads over
-       their pair fingers.
+       The preamp needs about a third more gain-bandwidth. An estimate from the
+       recorded figures puts tail current alone at 1.7 times the present, about
+       13 mW for the converter against 12 mW, so the wiring must come down to
+       about 15 fF an output as well (loads stacked over their pair fingers).
      - slice row of signoff/slice.toml (extracted), listed in signoff/pending
    * - D2
      - The l phase ran beside one latch gate only. Those gates float from the
@@ -216,3 +220,15 @@ Drawing the slice added D1 and D2.
        about 1.1 mV of the schematic's in three samples.
      - offset bench on the extracted slice, three samples at typical, recorded
        in doc/design_notes.rst; not yet a CI run
+   * - M1
+     - A preamp tail device at half its length does not move the SNDR row. The
+       two tails feed pairs whose outputs are summed, so the stronger tail moves
+       the threshold only through the small difference between the input and
+       reference common modes, and the loop's bleeds take the extra current. A
+       planted fault of that kind would never be caught.
+     - minor
+     - The planted fault on the SNDR row is a ladder segment drawn twice its
+       length, which every preamp's reference spans.
+     - model bench on a patched copy, two samples at typical (34.9 and 35.5 dB,
+       recorded in doc/design_notes.rst); the ladder fault caught on the sndr row
+       at every corner
