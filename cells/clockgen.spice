@@ -29,20 +29,20 @@ xplb1 lbpre clkb0 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
 xplb2 lbpre sb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
 
 * PHASE DRIVERS
-xs1n sd spre vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4
-xs1p sd spre vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8
-xs2n s sd vssa vssa sg13_lv_nmos w=26u l=0.13u ng=13            ; under 100 ps at the far end at slow
-xs2p s sd vdda vdda sg13_lv_pmos w=52u l=0.13u ng=26
-xsb1n sbd sbpre vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4
-xsb1p sbd sbpre vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8
-xsb2n sb sbd vssa vssa sg13_lv_nmos w=26u l=0.13u ng=13          ; as s
-xsb2p sb sbd vdda vdda sg13_lv_pmos w=52u l=0.13u ng=26
-xl1n ld lpre vssa vssa sg13_lv_nmos w=10u l=0.13u ng=10
-xl1p ld lpre vdda vdda sg13_lv_pmos w=20u l=0.13u ng=10
-xl2n l ld vssa vssa sg13_lv_nmos w=40u l=0.13u ng=20            ; 63 stage-one tails and precharge gates
-xl2p l ld vdda vdda sg13_lv_pmos w=80u l=0.13u ng=40
-xlb1n lbd lbpre vssa vssa sg13_lv_nmos w=11u l=0.13u ng=11
-xlb1p lbd lbpre vdda vdda sg13_lv_pmos w=22u l=0.13u ng=11
-xlb2n lb lbd vssa vssa sg13_lv_nmos w=44u l=0.13u ng=22           ; heaviest load, stage-two tails
-xlb2p lb lbd vdda vdda sg13_lv_pmos w=88u l=0.13u ng=44
+xs1n sd spre vssa vssa sg13_lv_nmos w=10u l=0.13u ng=5
+xs1p sd spre vdda vdda sg13_lv_pmos w=20u l=0.13u ng=10
+xs2n s sd vssa vssa sg13_lv_nmos w=30u l=0.13u ng=15            ; under 100 ps at the far end at ss, 1.08 V, 85 C
+xs2p s sd vdda vdda sg13_lv_pmos w=60u l=0.13u ng=30
+xsb1n sbd sbpre vssa vssa sg13_lv_nmos w=10u l=0.13u ng=5
+xsb1p sbd sbpre vdda vdda sg13_lv_pmos w=20u l=0.13u ng=10
+xsb2n sb sbd vssa vssa sg13_lv_nmos w=30u l=0.13u ng=15          ; as s
+xsb2p sb sbd vdda vdda sg13_lv_pmos w=60u l=0.13u ng=30
+xl1n ld lpre vssa vssa sg13_lv_nmos w=13u l=0.13u ng=13
+xl1p ld lpre vdda vdda sg13_lv_pmos w=26u l=0.13u ng=13
+xl2n l ld vssa vssa sg13_lv_nmos w=50u l=0.13u ng=25            ; 63 stage-one tails and precharge gates
+xl2p l ld vdda vdda sg13_lv_pmos w=100u l=0.13u ng=50
+xlb1n lbd lbpre vssa vssa sg13_lv_nmos w=14u l=0.13u ng=14
+xlb1p lbd lbpre vdda vdda sg13_lv_pmos w=28u l=0.13u ng=14
+xlb2n lb lbd vssa vssa sg13_lv_nmos w=54u l=0.13u ng=27           ; heaviest load, stage-two tails
+xlb2p lb lbd vdda vdda sg13_lv_pmos w=108u l=0.13u ng=54
 .ends clockgen

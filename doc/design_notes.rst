@@ -183,7 +183,8 @@ Each rail alone at slow and fast
 
 ``make supply-rails CORNER=fast_1p32V_85C`` and ``CORNER=slow_1p08V_m40C`` ran side by
 side with the present cells (the 1 um PMOS track switches, schematic, a clean clone
-of commit 9290428, 2026-12-23), while up to four other runs shared the machine.
+with the same cells and benches, 2026-12-23), while up to four other runs shared
+the machine.
 
 At fast, both segments met every row in all four passes. No code moved in the
 in-phase pass, with vdda alone or with vssa alone, the ramp had no error, no
@@ -932,6 +933,54 @@ time). The preamp gains are unchanged to 0.02, and its time constant reads
 slower at every crossing and by 0.27 ns at ss with bcs passives. The latch decision is 2.15 to 2.99 ns, 0.2 to 0.7 ns quicker than before and
 still over 1 ns, and the slowest clock edge at ss, 1.08 V and 85 C is 105 ps.
 The same rows stay under ``crossing_runs``.
+
+Clock edges at ss, 1.08 V and 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase drivers had been widened until the slow corner (-40 C) met 100 ps, and
+the hot low-supply crossing was left at 105 ps (l rising 105.3 ps, lb falling
+105.2 ps). Hot devices are slower there than cold ones at the same supply, so the
+drivers must be sized at that crossing. We widened the final l and lb stages by
+25 % (50 and 54 um of NMOS) with their predrivers by 30 %, and the s and sb stages
+and their predrivers by 15 to 25 %, so that sb, the next slowest, keeps its margin.
+``make crossing-clockgen@...`` at the five crossings and ``signoff sim
+signoff/lahflash6.toml clockgen`` at the three corners then gave (schematic,
+2026-12-23, one run at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slowest edge
+     - Skew
+   * - typical
+     - 67.9 ps
+     - 5.8 ps
+   * - slow
+     - 86.8 ps
+     - 5.3 ps
+   * - fast
+     - 61.5 ps
+     - 5.9 ps
+   * - ss, 1.08 V, 85 C
+     - 96.1 ps
+     - 5.5 ps
+   * - ss, 1.32 V, -40 C
+     - 60.4 ps
+     - 5.7 ps
+   * - ff, 1.08 V, 85 C
+     - 77.5 ps
+     - 5.8 ps
+   * - ss, bcs, 1.08 V, -40 C
+     - 86.8 ps
+     - 5.3 ps
+   * - ff, wcs, 1.32 V, 85 C
+     - 61.5 ps
+     - 5.9 ps
+
+A first step of 15 % on l and lb alone reached 98.6 ps and left sb rising at
+99.4 ps. The latch bench at slow with the new phases decides 1 mV in 2.71 ns,
+as before (2.70 ns). The clock edge is no longer under ``crossing_runs``.
 
 Sign-off run with the new latch
 -------------------------------
