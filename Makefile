@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/encoder.sv rtl/encoder_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv gds picture test signoff check ramp supply-rails crossings clean
+.PHONY: all rtl venv gds picture test signoff check ramp supply-rails crossings plots clean
 
 all: rtl venv
 
@@ -110,6 +110,15 @@ encoder-flow: venv
 encoder-image: encoder-flow
 	klayout -zz -r flow/routed_image.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
 		-rd layers=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd image=doc/encoder_routed.png -rd size=600
+
+# DATASHEET PLOTS
+# Three PNGs of doc/datasheet.rst from one sign-off run, committed and remade only on request
+RUN ?= $(BUILD)/signoff/lahflash6
+PLOT_CORNER ?= typ_1p20V_27C
+PLOT_LABEL ?=
+
+plots: venv
+	$(PYTHON) -m lahflash6.plots --run $(RUN) --corner $(PLOT_CORNER) --out doc $(if $(PLOT_LABEL),--label "$(PLOT_LABEL)")
 
 clean:
 	rm -rf $(BUILD)

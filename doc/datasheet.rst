@@ -1,0 +1,182 @@
+lahflash6 datasheet
+===================
+
+lahflash6 is a 6-bit, 80 MS/s flash ADC for the return-pulse digitiser of an
+optical time-of-flight sensor on IHP SG13G2. It is built from sg13_lv devices and
+the kit's rppd resistors. A ladder of 31 rppd segments feeds 32 dual-pair
+preamps, each of which sets one odd comparison point. Each even point is a latch
+on the crossed outputs of two adjacent preamps, so no resistor network sits
+between the preamps and the 63 latches. The thermometer code is held in RS
+latches and counted into a binary code by the encoder, so a single bubble moves
+the code by one LSB at most.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - vdda, vssa
+     - supply
+     - 1.2 V analog supply and its return
+   * - vddd, vssd
+     - supply
+     - 1.2 V logic supply and its return
+   * - vinp, vinn
+     - input
+     - 0.675 to 0.925 V each, 0.5 Vpp differential around 0.8 V
+   * - vrefh, vrefl
+     - input
+     - 0.925 V and 0.675 V, ladder ends
+   * - ibias
+     - input
+     - 20 µA into the pin, to an NMOS diode on vssa
+   * - clk
+     - input
+     - vdda CMOS, high for track, samples on the falling edge
+   * - rst_n
+     - input
+     - vddd CMOS, asynchronous assert and synchronous release
+   * - code[5:0]
+     - output
+     - vddd CMOS, binary, valid two clocks after its sampling edge
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - Supply vdda and vddd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Sample rate
+     -
+     - 80 MS/s
+     -
+   * - Input source impedance, each side
+     -
+     - 200 ohm
+     -
+   * - Reference pin source impedance
+     -
+     - 10 ohm
+     -
+   * - LSB, (V(vrefh) - V(vrefl))/32 at the pins
+     -
+     - 7.8 mV
+     -
+
+The converter is ratiometric to its reference pins, so its thresholds follow the
+pin voltages, which sit about 2.4 % inside the 0.925 V and 0.675 V sources
+because of the ladder current through 10 ohm. Threshold k (k = 1 to 63) is
+(k - 32) LSB of differential input, and the code is the number of thresholds
+below the input.
+
+The three sign-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C) and fast (ff, 1.32 V, 85 C).
+
+Results
+-------
+
+Each figure is marked by where it comes from. Schematic figures are
+transistor-level ngspice runs of the hand-written cells with estimated wire loads
+(6 fF on each preamp output). Model figures are from the behavioural model in
+``lahflash6/model.py``, whose parameters come from block simulations of the
+schematic at the same corner and mismatch sample. Extracted figures are from the
+drawn slice's capacitance extraction. The figures are from the sign-off run
+``.ci/run`` of RUNDATE on a clean clone of commit RUNCOMMIT (``signoff run`` on
+``signoff/lahflash6.toml`` and ``signoff/slice.toml``).
+
+.. csv-table::
+   :header: "Row", "Limit", "Typical", "Slow", "Fast", "From", "Bench"
+   :widths: 34, 9, 9, 9, 9, 10, 20
+
+   "Ramp, largest error", "≤ 1 LSB", "0", "0", "0", "schematic", "ramp, both segments"
+   "Ramp, missing codes", "0", "0", "0", "0", "schematic", "ramp, both segments"
+   "Ramp, code reversals", "0", "0", "0", "0", "schematic", "ramp, both segments"
+   "Ramp at 100 MS/s, missing codes (stretch)", "0", "0", "", "", "schematic", "ramp, one pass"
+   "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "1", "0", "schematic", "ramp, pass 2"
+   "Step, error of the second conversion", "≤ 1 LSB", "0", "1", "0", "schematic", "step"
+   "Analog power at 80 MS/s", "≤ 12 mW", "8.69", "", "", "schematic", "ramp, quiet pass"
+   "Offset σ, first direct point", "≤ 2 mV", "1.83", "1.74", "1.98", "schematic", "offset, 30 samples"
+   "Offset σ, interpolated point", "≤ 2 mV", "1.22", "1.16", "1.30", "schematic", "offset, 30 samples"
+   "Offset σ, second direct point", "≤ 2 mV", "1.41", "1.40", "1.45", "schematic", "offset, 30 samples"
+   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.57", "34.95", "34.69", "model", "model, 3 samples"
+   "Model codes equal to the transistor ramp's", "≥ 95 %", "100.0", "", "", "model and schematic", "agreement, both segments"
+   "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and schematic", "agreement, both segments"
+   "Bias loop phase margin", "≥ 60°", "69.9", "77.1", "66.9", "schematic", "loop"
+   "Bias loop start-up to 5 mV", "≤ 2000 ns", "642", "529", "773", "schematic", "startup"
+   "Preamp gain at mid-scale", "≥ 6", "8.10", "7.98", "6.59", "schematic", "preamp"
+   "Preamp gain at the top of the range", "≥ 6", "7.86", "6.88", "6.66", "schematic", "preamp"
+   "Preamp time constant, two latches a side", "≤ 2.5 ns", "2.45", "2.06", "2.48", "schematic", "preamp"
+   "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "3.00", "2.78", "3.42", "schematic", "latch_offset, 30 samples"
+   "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.40", "2.70", "2.32", "schematic", "latch"
+   "Slowest clock phase edge", "≤ 100 ps", "75.1", "96.7", "67.1", "schematic", "clockgen"
+   "Clock phase skew across the array", "≤ 20 ps", "5.8", "5.3", "6.0", "schematic", "clockgen"
+   "Largest ladder tap error", "≤ 0.1 LSB", "2.6e-6", "2.6e-6", "2.5e-6", "schematic", "ladder"
+   "Logic bench, failed checks", "0", "0", "", "", "RTL", "logic, 131,194 checks"
+   "Unknown output bits after reset", "0", "0", "", "", "RTL", "logic, reset test"
+   "Encoder router violations", "0", "0", "", "", "routed layout", "flow"
+   "Encoder setup slack, 5 % derate", "≥ 0 ns", "", "1.54", "1.41", "routed layout", "flow, 100 MHz clock"
+   "Encoder hold slack, 5 % derate", "≥ 0 ns", "", "0.587", "0.218", "routed layout", "flow"
+   "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.22", "2.71", "3.21", "extracted", "slice"
+
+Rows marked pending are not met and stand in ``signoff/pending``. The logic and
+flow rows run once, since no process corner bears on them. The flow times the
+kit's slow and fast libraries itself, and its slack stands in the slow and fast
+columns.
+
+Open items
+----------
+
+* The latch decides a 1 mV input in 2.3 to 2.7 ns against the 1 ns of the
+  latch row. Its trickle-fed first stage, which meets the offset rows, is the
+  slower one, and three attempts are recorded in ``doc/design_notes.rst``. The
+  converter rows are met with this latch.
+* The specification asks for the offset rows on the extracted slice. The slice
+  is drawn, DRC clean and LVS matched, but its extraction does not yet stand in the
+  converter benches, so the offset rows here are schematic. Each preamp output of
+  the drawn slice carries 40 to 49 fF of wiring against the 6 fF it was sized for,
+  and its time constant is 3.2 ns against 2.5 ns.
+* The SNDR stretch goal of 35 dB is missed at every corner by the worst of the
+  three samples (34.57 to 34.95 dB).
+* The rail-alone supply passes and the crossing runs are outside CI. Their
+  results, misses included, are in ``doc/design_notes.rst``.
+
+Plots
+-----
+
+The plots are made by ``lahflash6/plots.py`` (``make plots``) from the run folder
+of the sign-off run above.
+
+.. figure:: ramp_transfer.png
+
+   Transfer of the transistor ramp at typical (schematic), both segments of the
+   quiet pass, with the DNL and INL that its half-LSB steps resolve.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at the corner and sample with the lowest SNDR,
+   with supply noise on.
+
+.. figure:: offset_histogram.png
+
+   Trip-point offsets of the slice's three points at typical over 30 mismatch
+   samples (schematic).
+
+.. figure:: slice_layout.png
+
+   The drawn slice (``make picture``), two preamps and their three latches.

@@ -119,7 +119,7 @@ project root:
 .ci/run          # installs, builds, runs pytest and then signoff run on every configuration, as CI does
 ```
 
-Both install make and python3-venv from Debian and numpy, scipy and pytest from PyPI
+Both install make and python3-venv from Debian and numpy, scipy, matplotlib and pytest from PyPI
 into build/venv. Every package named by the specification was served, so none was
 replaced. The machine's own ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit
 under `$PDK_ROOT` are used where they lie.
@@ -151,7 +151,9 @@ checks in DRC and LVS and extracts, and `make picture` renders `doc/slice_layout
 from it. `make logic-bench` runs the encoder's self-checking bench and reset test,
 `make encoder-flow` takes the encoder through the kit's OpenROAD flow, and
 `make encoder-image` renders `doc/encoder_routed.png`. The GDS and the flow's
-results stay in `build/`.
+results stay in `build/`. After a sign-off run, `make plots` draws the ramp transfer,
+the model's worst spectrum and the offset histogram of `doc/datasheet.rst` from its
+run folder (`RUN`, `build/signoff/lahflash6` by default).
 
 ## Layout of the project
 
@@ -160,9 +162,9 @@ results stay in `build/`.
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | the encoder and its cosimulation wrapper for d_cosim |
 | tb/ | ngspice benches; `converter.inc` is the fixture shared by the converter benches ramp and step; `model.py` and `agreement.py` are command benches; `logic/` holds the encoder's self-checking bench and reset test |
-| lahflash6/ | measurements on saved waveforms (ramp with its supply noise and power, step), the converter model, and the runners of the logic bench and the encoder flow |
+| lahflash6/ | measurements on saved waveforms (ramp with its supply noise and power, step), the converter model, the runners of the logic bench and the encoder flow, and the datasheet's plots |
 | layout/ | `slice.py`, which draws the slice with klayout.db and the kit's PCells, and the script for its picture |
 | flow/ | configuration, constraints and timing script of the encoder's run through the kit's OpenROAD flow |
 | tests/ | pytest cases for the measurements, the model, the logic runners and the encoder; `faults/` holds the planted test bugs |
 | signoff/ | the sign-off configurations (`lahflash6.toml` for the converter, `slice.toml` for the drawn slice alone), the locked limits and the pending list |
-| doc/ | design review, design notes, the slice layout and the routed encoder |
+| doc/ | datasheet with its plots, design review, design notes, the slice layout and the routed encoder |
