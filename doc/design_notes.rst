@@ -982,6 +982,56 @@ A first step of 15 % on l and lb alone reached 98.6 ps and left sb rising at
 99.4 ps. The latch bench at slow with the new phases decides 1 mV in 2.71 ns,
 as before (2.70 ns). The clock edge is no longer under ``crossing_runs``.
 
+Preamp gain at the hot 1.08 V crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain misses at ss and ff with 1.08 V and 85 C while the time constant has
+room there, and at typical the same preamp has a gain of 8.1 with a time
+constant only 50 ps inside 2.5 ns. The gain spreads over the corners much more
+than the gain-bandwidth does, so one knob of the preamp moves the crossings and
+the typical corner together. We tried three such knobs on a copy of the cells
+(``signoff sim tb/crossings.toml preamp`` at each corner, one at a time,
+schematic, 2026-12-23). None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preamp
+     - Typical gain, tau
+     - Fast gain, tau
+     - ss 1.08 V 85 C edge gain, tau
+     - ff 1.08 V 85 C edge gain, tau
+   * - present (8 um cross-coupled loads, 36/1 um bleeds, 80 uA tails)
+     - 8.10, 2.45 ns
+     - 6.59, 2.48 ns
+     - 5.89, 2.48 ns
+     - 5.70, 2.19 ns
+   * - bleeds 54/1.5 um, replica alike
+     - 8.73, 2.81 ns
+     - 6.89, 2.95 ns
+     - 6.42, 2.85 ns
+     - 6.02, 2.59 ns
+   * - tails of 90 uA, replica tails alike
+     - 8.83, 2.49 ns
+     - 5.74, 2.10 ns
+     - 6.84, 2.47 ns
+     - 5.12, 1.86 ns
+   * - cross-coupled loads of 8.4 um
+     - 8.60, 2.64 ns
+     - 6.84, 2.62 ns
+     - 6.21, 2.65 ns
+     - 5.91, 2.29 ns
+
+The longer bleeds lift the gain by cutting their output conductance, but their
+drain capacitance costs more bandwidth than the gain they add. More tail current
+lifts the gain at ss and lowers it at ff, where the output common mode rises by
+17 to 19 mV, and the fast corner then misses 6 as well. We did not look further
+into why the ff gain falls. More cross-coupling trades gain for bandwidth at every corner
+alike. The preamp needs more gain-bandwidth at the hot ff and ss crossings, which
+only a smaller output capacitance gives, and that is the same work that the
+drawn slice needs (D1 in ``doc/design_review.rst``). The best figures stay those
+of the present preamp, and they stay under ``crossing_runs``.
+
 Sign-off run with the new latch
 -------------------------------
 

@@ -7,8 +7,8 @@ simulated. Each finding below changed the plan, and each has the bench or run th
 shows whether the design holds. A second reading of the plan added S1 and S2. The
 first transistor cut was then read as netlists and rerun one bench a corner, which
 added F1 to F5 and V1 to V5, and bringing up the new latch added L1 and L2.
-Drawing the slice added D1 and D2, and the planted fault on the SNDR row added
-M1.
+Drawing the slice added D1 and D2, the planted fault on the SNDR row added
+M1, and the crossing runs added C1.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,12 @@ M1.
      - model bench on a patched copy, two samples at typical (34.9 and 35.5 dB,
        recorded in doc/design_notes.rst); the ladder fault caught on the sndr row
        at every corner
+   * - C1
+     - The phase drivers were sized until the slow corner (ss, 1.08 V, -40 C)
+       met 100 ps. Hot devices at the same supply are slower, and at ss,
+       1.08 V and 85 C the l and lb edges took 105 ps.
+     - minor
+     - The l and lb final stages are 25 % wider and s and sb 15 %, with their
+       predrivers. The slowest edge at that crossing is 96.1 ps.
+     - clockgen bench at the three corners in CI; make crossings at the five
+       crossings, recorded in doc/design_notes.rst
