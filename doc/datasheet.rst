@@ -149,8 +149,8 @@ Open items
 * The specification asks for the offset rows on the extracted slice. The slice
   is drawn, DRC clean and LVS matched, but its extraction does not yet stand in the
   converter benches, so the offset rows here are schematic. Each preamp output of
-  the drawn slice carries 40 to 49 fF of wiring against the 6 fF it was sized for,
-  and its time constant is 3.2 ns against 2.5 ns.
+  the drawn slice carries 34 to 37 fF of wiring against the 6 fF it was sized for,
+  and its time constant is 3.05 ns against 2.5 ns.
 * The SNDR stretch goal of 35 dB is missed at every corner by the worst of the
   three samples (34.57 to 34.95 dB).
 * The rail-alone supply passes and the crossing runs are outside CI. Their

@@ -1202,6 +1202,124 @@ D_0 is the one latch left with an unequal pair. Its gn lies at the slice's left
 edge, next to the row's guard ring, and carries 11.4 fF against 10.3 fF on gp,
 most of the difference to vssa, with 0.06 fF less from s.
 
+Third cut
+~~~~~~~~~
+
+The third cut lowers the wiring on the preamp outputs. The devices, the rows and
+the latches' mirror placement stay as they were.
+
+* The diodes and cross-coupled loads are 2.0 µm and 2.5 µm fingers in a row
+  that the 9 µm bleeds make 11 µm tall. Their drain risers ran up the empty part of
+  the row between vdda risers 0.48 µm away, which gave each output about 7 fF to
+  vdda. The inner rail strips of these two groups now end on a Metal3 bar just
+  above the group, and only the end strips rise to the vdda track and join the bar.
+* Their drains end on local p and n tracks over the two groups, three slots
+  apart, instead of each rising to the channel above the row.
+* One drain strip of each output on the diodes is taken down to the gate channel
+  as well as up. Its two neighbouring gates are on the same net, so one Metal2
+  block covers the strip and both gate risers below the device, where they lie
+  140 nm apart. This replaces the 17 µm column that joined each output's gate and
+  drain channels across the load row.
+* D_1 is drawn n side first, as D_0 is. n1 then meets at the abutting ends of I_0
+  and D_1, and its two latch tracks shrink from 36 µm each to 19 µm and 9 µm. p1
+  now runs to D_1's far end, which took 5.5 fF off n1 and put 2.6 fF on p1.
+* The output tracks keep two empty slots from the vdda and vssa tracks, and a
+  preamp's p and n tracks keep three between them instead of two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted, capacitance only)
+     - Second cut
+     - Third cut
+   * - size
+     - 109.75 µm × 79.77 µm
+     - 109.75 µm × 79.31 µm
+   * - slice.area_um2
+     - 8,754 µm²
+     - 8,704 µm²
+   * - slice.wiring_fF
+     - 876 fF
+     - 839 fF
+   * - p0, n0, p1, n1 in total
+     - 42, 41, 40 and 49 fF
+     - 34.4, 34.4, 34.7 and 37.1 fF
+   * - p0 to n0, p1 to n1
+     - 6.4 and 7.2 fF
+     - 6.7 and 6.7 fF
+   * - p0, n0, p1, n1 to vdda
+     - 17.5, 17.3, 17.8 and 17.5 fF
+     - 9.3, 9.7, 9.8 and 9.3 fF
+   * - l to gp and to gn, D_0, I_0, D_1
+     - 0.47/0.47, 0.36/0.36, 0.47/0.47 fF
+     - 0.47/0.47, 0.47/0.47, 0.47/0.47 fF
+   * - s to gp and to gn, D_0, I_0, D_1
+     - 0.12/0.06, 0.12/0.12, 0.12/0.12 fF
+     - 0.12/0.06, 0.12/0.12, 0.12/0.12 fF
+   * - input to gp and to gn, D_0, I_0, D_1
+     - 2.32/2.42, 1.74/1.74, 2.75/2.00 fF
+     - 2.46/2.56, 1.88/2.64, 2.01/1.92 fF
+   * - gp and gn in total, D_0, I_0, D_1
+     - 10.3/11.4, 8.4/8.4, 11.0/10.4 fF
+     - 10.4/11.4, 9.3/9.7, 9.7/9.6 fF
+
+The input row gives the coupling of each latch's own inputs to its gates, p to gp
+and n to gn. The phase coupling stays equal on both gates of every latch. I_0
+now carries 0.4 fF more on gn than on gp, most of it from n1 beside its switch,
+while D_1's difference fell from 0.7 fF to 0.04 fF. The offset bench was not run
+on the third cut.
+
+Each step was a whole ``signoff run signoff/slice.toml``, and the time constant
+fell at every step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - p0, n0, p1, n1
+     - Typical
+     - Slow
+     - Fast
+   * - second cut
+     - 42.3, 41.2, 40.4, 49.1 fF
+     - 3.222 ns
+     - 2.709 ns
+     - 3.211 ns
+   * - rail bars and through strips
+     - 36.2, 36.6, 34.4, 44.5 fF
+     - 3.163 ns
+     - 2.659 ns
+     - 3.154 ns
+   * - local output tracks
+     - 34.7, 35.3, 33.1, 43.0 fF
+     - 3.121 ns
+     - 2.622 ns
+     - 3.113 ns
+   * - two empty slots from the rail tracks
+     - 34.7, 34.7, 32.5, 42.9 fF
+     - 3.112 ns
+     - 2.613 ns
+     - 3.104 ns
+   * - D_1 drawn n side first
+     - 34.7, 34.7, 35.1, 37.4 fF
+     - 3.066 ns
+     - 2.576 ns
+     - 3.060 ns
+   * - three empty slots between p and n
+     - 34.4, 34.4, 34.7, 37.1 fF
+     - 3.051 ns
+     - 2.562 ns
+     - 3.045 ns
+
+Three and four empty slots from the rail tracks were also tried. They took off
+less than 0.2 fF more and made the slice 1.8 µm and 4.1 µm taller, so two were
+kept. What remains is spread thinly. Each output runs about 110 µm of Metal3 and
+30 µm of Metal2 columns besides its risers. The kit's extraction rules give 60 to
+75 aF/µm to the substrate or the well for a minimum wire on Metal2 to Metal4, so
+moving a track to a higher metal would save under a tenth. The
+output wiring would have to get shorter, which means the loads over their own pair
+fingers, and that is a different floorplan.
+
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1226,6 +1344,10 @@ Failures met while drawing
 * The first try of that clearance applied it to every net beside a quiet one, and
   no free column was left across the latch NMOS row. It now applies between quiet
   nets and phases only.
+* The first rail bar of the third cut joined only the inner rail strips, so it
+  floated. LVS found four PMOS source nets apart from vdda in each preamp. The bar
+  now runs over the end strips as well, which rise to the vdda track and carry a
+  Via2 at the bar.
 * Mirror columns for D_0's gn were first not found at all. The latch PMOS were
   centred on the middle of the NMOS section, which the trickle device shifts off
   the mirror axis, so the PMOS terminals were not mirror images about it. The PMOS
@@ -1271,19 +1393,22 @@ track slot on each side in every channel, which brought the p to n coupling to
      - 3.22 ns
      - 2.71 ns
      - 3.21 ns
+   * - third cut
+     - 3.05 ns
+     - 2.56 ns
+     - 3.04 ns
 
 All rows are ``signoff run signoff/slice.toml`` on the extracted slice. The
 first cut's rerun printed only its largest value, at typical, and its smallest,
 without the corner. The 2.5 ns row is
-still missed at every corner, by 0.72 ns at typical.
+still missed at every corner, by 0.55 ns at typical on the third cut.
 
-Each preamp output still carries about 17.5 fF to vdda and 6.4 to 7.2 fF to its
-partner. We have not split these figures by place. The likely places are the
-load row, where p and n strips alternate with vdda strips inside the NWell, the
-risers that cross the latch PMOS row and its NWell, and the cross-coupled loads.
-The pairs row also spreads each output over 35 µm of track, since every pair
-puts one output on both of its end fingers. The schematic was sized with 6 fF of
-wire on each output, and the drawn outputs carry 40 to 49 fF. The row needs more preamp bandwidth, which
+In the second cut each preamp output carried about 17.5 fF to vdda, most of it
+from the drain risers of the short loads beside vdda risers. The third cut took
+that to 9.3 to 9.8 fF (see "Third cut"). The pairs row still spreads each output
+over 35 µm of track, since every pair puts one output on both of its end fingers.
+The schematic was sized with 6 fF of wire on each output, and the drawn outputs
+carry 34 to 37 fF. The row needs more preamp bandwidth, which
 ``cells/preamp.spice`` has to give, or a layout that stacks the load devices
 over their own pair fingers. Neither is done here.
 
@@ -1295,7 +1420,8 @@ pair to the reference gate track, so one vinp finger sits on vrp and one vinn
 finger on vrn in both preamps. In ``signoff run signoff/slice.toml`` the faults
 check rebuilt the GDS from the patched copy and LVS caught it (58 NMOS against 54,
 and the reference ports with one extra gate each). The patch was brought to the
-second cut's line numbers and is caught with the same report.
+second cut's line numbers, and then to the third cut's, and is caught with the
+same report.
 
 Run times of the drawn slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1415,7 +1541,8 @@ constant needs about a third more gain-bandwidth from the preamp at equal gain.
 An estimate from the recorded figures, not a run, shows that tail current alone
 can't give it within the power row:
 
-* At typical the slice bench gave 2.41 ns on the schematic and 3.22 ns extracted,
+* At typical the slice bench gave 2.41 ns on the schematic and 3.22 ns extracted
+  on the second cut,
   with about 38 fF more on each output. At equal gm that puts about 113 fF on
   each schematic output, of which 43 fF are the two latch inputs and 6 fF the
   strap estimate, so the preamp's own devices carry about 64 fF.
@@ -1432,6 +1559,10 @@ point at fast has 1 % of offset margin left. What is left is wiring: the
 preamp outputs need to come down to about 15 fF, with the loads stacked over
 their own pair fingers and the outputs kept off the vdda straps, and a smaller
 rise of tail current (k of about 1.3) then meets 2.5 ns in the same estimate.
+
+The third cut gave 3.05 ns at typical. In the same estimate that is about 36 fF
+of wiring on each output, close to the 34 to 37 fF extracted, and it needs k of
+about 1.5 at typical.
 
 The extracted slice also costs run time. The offset bench took 2.5 minutes for
 three samples on the extracted slice against 1.5 to 1.6 minutes on the

@@ -201,14 +201,16 @@ M1, and the crossing runs added C1.
        and the offset
    * - D1
      - The slice was sized with 6 fF of wiring on each preamp output. Drawn,
-       each output carries 40 to 49 fF (second cut), and the preamp's time
-       constant on the extracted slice is 3.2 ns against 2.5 ns.
+       each output carries 34 to 37 fF (third cut, 40 to 49 fF in the second),
+       and the preamp's time constant on the extracted slice is 3.05 ns against
+       2.5 ns.
      - serious
      - Not fixed. The drawn slice does not yet stand in the converter benches.
        The preamp needs about a third more gain-bandwidth. An estimate from the
-       recorded figures puts tail current alone at 1.7 times the present, about
-       13 mW for the converter against 12 mW, so the wiring must come down to
-       about 15 fF an output as well (loads stacked over their pair fingers).
+       second cut's figures puts tail current alone at 1.7 times the present,
+       about 13 mW for the converter against 12 mW, so the wiring must come down
+       to about 15 fF an output as well (loads stacked over their pair fingers).
+       The same estimate on the third cut asks for about 1.5 times at typical.
      - slice row of signoff/slice.toml (extracted), listed in signoff/pending
    * - D2
      - The l phase ran beside one latch gate only. Those gates float from the

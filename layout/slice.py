@@ -47,6 +47,7 @@ TRACK_MIN = 1000
 
 STRAPS = ["vinp", "vinn", "vbn", "vbp", "s", "sb", "l", "lb", "vdda", "vssa"]
 PHASES = ["s", "sb", "l", "lb"]
+RAILS = ["vdda", "vssa"]
 # Preamp outputs keep an empty slot on each side, since their wiring sets the
 # preamp time constant and the coupling between p and n counts twice. The latch
 # gates gp and gn float from the sampling edge on, so a phase track beside one of
@@ -65,10 +66,13 @@ def quiet(net):
     return net in QUIET or net.endswith(FLOATING)
 
 
-# A preamp's p and n tracks keep two empty slots between them where they run
-# side by side, since their coupling counts twice in the time constant.
+# A preamp's p and n tracks keep three empty slots between them where they run
+# side by side, since their coupling counts twice in the time constant. They keep
+# two from the rail tracks, which takes about 0.5 fF off each output.
 def separation(net, other):
     if net in QUIET and PARTNERS.get(net) == other:
+        return 3
+    if (net in QUIET and other in RAILS) or (other in QUIET and net in RAILS):
         return 2
     return 1 if quiet(net) or quiet(other) else 0
 
@@ -100,6 +104,8 @@ class Group:
         self.strips = strips
         self.gates = gates
         self.middle = False
+        self.bar = False        # inner rail strips end on a bar over the group
+        self.through = set()    # drain strips taken down to the gate channel too
 
 
 def device(model, drain, gate, source, width_um, length_um, fingers):
@@ -230,6 +236,15 @@ def preamp_groups(vrp, vrn, outp, outn, tag):
                         {outp: outn, outn: outp}, 4)
     bleeds = interleaved("sg13_lv_pmos", 9.0, 1.0, "vdda", [outp, outn],
                          {outp: "vbp", outn: "vbp"}, 4)
+
+    # The diodes and cross-coupled loads are a quarter of the bleeds' height, and
+    # full vdda risers beside their drain risers gave each output about 7 fF to
+    # vdda. Their inner rail strips end on a local bar instead. Each diode also
+    # takes one drain strip of each output down to the gate channel, between the
+    # two gates of the same net, so that no column crosses the row.
+    for group in (diodes, cross):
+        group.bar = True
+    diodes.through = {diodes.strips.index(outp), diodes.strips.index(outn)}
     return nmos_tails, [pair_a, pair_b], [diodes, cross, bleeds]
 
 
@@ -405,19 +420,59 @@ class Slice:
     def draw_row(self, row, base):
         row.y = base
         rail = "vssa" if row.kind == "n" else "vdda"
+
+        # LOCAL OUTPUT TRACKS
+        # The drains of a section's short groups end on local tracks over them, and
+        # only the through strip goes on to the channel, which keeps the p and n
+        # risers of the short groups from running side by side up the row.
+        local = {}
+        for section in row.sections:
+            short = [group for group in section if group.bar]
+            if not short:
+                continue
+            bar = base + max(g.strip_boxes[0].top for g in short) - VIA_END + PAD // 2 + TRACK_PITCH
+            outputs = [net for net in short[0].strips if net != rail]
+            outputs = sorted(set(outputs), key=outputs.index)
+            for slot, net in zip((3, 6), outputs):
+                xs = [x for g in short for n, x in zip(g.strips, g.strip_x) if n == net]
+                y = bar + slot * TRACK_PITCH
+                for group in short:
+                    local[id(group), net] = y
+                self.box(METAL3, min(xs) - VIA // 2 - VIA_END, y - TRACK_WIDTH // 2,
+                         max(xs) + VIA // 2 + VIA_END, y + TRACK_WIDTH // 2)
+
         for group in row.groups:
             self.top.insert(db.CellInstArray(group.cell.cell_index(), db.Trans(group.x, base)))
 
             # SOURCE AND DRAIN LANDINGS
-            for net, box in zip(group.strips, group.strip_boxes):
+            last = len(group.strips) - 1
+            for index, (net, box) in enumerate(zip(group.strips, group.strip_boxes)):
                 x = group.x + box.center().x
                 bottom = base + box.top - VIA_END
                 self.box(METAL1, x - 105, bottom, x + 105, bottom + PAD)
                 via = bottom + PAD // 2
                 self.square(VIA1, x, via, VIA)
                 track = row.above.y(net)
+                if group.bar and net == rail and 0 < index < last:
+                    track = via + TRACK_PITCH
+                elif (id(group), net) in local:
+                    self.square(VIA2, x, local[id(group), net], VIA)
+                    if index not in group.through:
+                        track = local[id(group), net]
                 self.metal2(x, via - VIA // 2 - VIA_END, track + VIA // 2 + VIA_END)
                 self.square(VIA2, x, track, VIA)
+                if index in group.through:
+                    self.through_strip(group, index, row, base, via)
+
+            # RAIL BAR
+            # The end strips keep their full risers and join the bar to the rail track.
+            if group.bar:
+                ends = (group.strip_x[0], group.strip_x[-1])
+                bar = base + group.strip_boxes[0].top - VIA_END + PAD // 2 + TRACK_PITCH
+                self.box(METAL3, ends[0] - VIA // 2 - VIA_END, bar - TRACK_WIDTH // 2,
+                         ends[1] + VIA // 2 + VIA_END, bar + TRACK_WIDTH // 2)
+                for x in ends:
+                    self.square(VIA2, x, bar, VIA)
 
             # GATE CONTACTS
             for net, box in zip(group.gates, group.gate_boxes):
@@ -449,6 +504,21 @@ class Slice:
         if row.kind == "p":
             margin = 500
             self.box(NWELL, row.left - margin, low - margin, row.right + margin, high + margin)
+
+    def through_strip(self, group, index, row, base, via):
+        # The two gates beside the strip are on its net, and their risers are 140 nm
+        # from it, under the Metal2 space. One block covers all three below the device.
+        net = group.strips[index]
+        assert group.gates[index - 1] == net and group.gates[index] == net
+        x = group.strip_x[index]
+        left, right = group.gate_x[index - 1], group.gate_x[index]
+        contact = base + group.bottom - GATE_CONTACT_DROP - CONTACT // 2
+        track = row.below.y(net)
+        self.metal2(x, contact, via)
+        block = (left - M2_WIDTH // 2, track - VIA // 2 - VIA_END,
+                 right + M2_WIDTH // 2, contact + VIA // 2 + VIA_END)
+        self.m2.append(block)
+        self.box(METAL2, *block)
 
     def ring(self, kind, left, bottom, right, top):
         sides = [(left, bottom, right, bottom + RING), (left, top - RING, right, top),
@@ -541,9 +611,10 @@ def build(out):
     tails0, pairs0, loads0 = preamp_groups("rp0", "rn0", "p0", "n0", "0")
     tails1, pairs1, loads1 = preamp_groups("rp1", "rn1", "p1", "n1", "1")
     latch_nmos, latch_pmos = [], []
-    # D_j is drawn n side first, so that p_j meets I_j's p side at the abutting ends
+    # Both direct latches are drawn n side first, so that p0 meets I_0's p side
+    # and n1 meets I_0's n side at abutting ends.
     for index, (name, connections) in enumerate(latch_instances()):
-        nmos, pmos = latch_groups(name, connections, index, flip=index == 0)
+        nmos, pmos = latch_groups(name, connections, index, flip=index != 1)
         latch_nmos.append(nmos)
         latch_pmos.append(pmos)
     tails = Row("tails", "n", [[tails0], [tails1]])
@@ -580,10 +651,13 @@ def build(out):
     # neighbouring channels, near the middle of what the two tracks overlap.
     # The phase straps join on the interpolated latch's axis, the one place
     # equally far from both of its sides.
+    through = {group.strips[index] for group in loads.groups for index in group.through}
     requests = []
     for net in sorted({net for channel in channels for net in channel.ranges}):
         present = [channel for channel in channels if net in channel.ranges]
         for lower, upper in zip(present, present[1:]):
+            if net in through and lower is loads.below and upper is loads.above:
+                continue
             if net in PHASES:
                 wanted = axes[1]
             elif net in STRAPS:
