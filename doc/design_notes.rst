@@ -191,12 +191,38 @@ in-phase pass, with vdda alone or with vssa alone, the ramp had no error, no
 missing code and no reversal, and the analog power was 10.53 and 10.55 mW. Each
 segment took about 85 minutes.
 
-At slow, both segments stopped at the ramp bench's 95-minute limit before their
-fourth pass was done, so the slow corner has no rail-alone figure. The two-pass
-ramp at slow takes 57 minutes, and four passes need about twice that. The target
-now runs through ``tb/rails.toml``, which includes the sign-off configuration and
-doubles its time limits, and has not been run again at slow. The typical corner
-with the rail-alone passes was run only with the first latch (above).
+At slow, both segments first stopped at the ramp bench's 95-minute limit before
+their fourth pass was done. The two-pass ramp at slow takes 57 minutes, and four
+passes need about twice that. The target now runs through ``tb/rails.toml``,
+which includes the sign-off configuration and doubles its time limits.
+
+``make supply-rails CORNER=slow_1p08V_m40C`` then ran alone on the machine with
+the present cells, the wider phase drivers included (schematic, 2026-12-23). Both
+segments met every row in all four passes, and each took 98 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - In phase
+     - vdda alone
+     - vssa alone
+     - Quiet pass
+   * - 1 (lower half)
+     - none
+     - 1 code by 1 LSB
+     - none
+     - no error, missing code or reversal, 7.05 mW
+   * - 2 (upper half)
+     - 1 code by 1 LSB
+     - 1 code by 1 LSB
+     - none
+     - no error, missing code or reversal, 7.06 mW
+
+As at typical, vdda alone moves a code by 1 LSB, which meets the limit with no
+margin. The fast run above predates the wider phase drivers and was not repeated
+with them. The typical corner with the rail-alone passes was run only with the
+first latch (above).
 
 Run times
 ---------

@@ -103,8 +103,9 @@ M1, and the crossing runs added C1.
      - The ramp bench adds a pass with the square wave on vdda alone and one on
        vssa alone (passes 3 and 4), in both segments. That is twice as long as
        the CI run, so it runs as a make target.
-     - make supply-rails, run at typical with the first latch; slow and fast
-       are on the pending list
+     - make supply-rails, recorded in doc/design_notes.rst: typical with the
+       first latch, fast before the wider phase drivers, slow with the present
+       cells; 1 LSB at most everywhere
    * - S2
      - At 20.2 MHz the noise edges walk only 8.3 ns through the 12.5 ns clock
        period in each half ramp, so a 4.2 ns window before sampling is never
