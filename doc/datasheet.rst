@@ -96,9 +96,10 @@ transistor-level ngspice runs of the hand-written cells with estimated wire load
 (6 fF on each preamp output). Model figures are from the behavioural model in
 ``lahflash6/model.py``, whose parameters come from block simulations of the
 schematic at the same corner and mismatch sample. Extracted figures are from the
-drawn slice's capacitance extraction. The figures are from the sign-off run
-``.ci/run`` of RUNDATE on a clean clone of commit RUNCOMMIT (``signoff run`` on
-``signoff/lahflash6.toml`` and ``signoff/slice.toml``).
+drawn slice's capacitance extraction. Every figure is from one run of
+``.ci/run`` on 2026-12-23, on a clean clone of commit a4c22ca with an empty HOME
+(``signoff run`` on ``signoff/lahflash6.toml`` and ``signoff/slice.toml``). Both
+configurations ended ``SIGNOFF OPEN``, open only on rows of ``signoff/pending``.
 
 .. csv-table::
    :header: "Row", "Limit", "Typical", "Slow", "Fast", "From", "Bench"
@@ -110,7 +111,7 @@ drawn slice's capacitance extraction. The figures are from the sign-off run
    "Ramp at 100 MS/s, missing codes (stretch)", "0", "0", "", "", "schematic", "ramp, one pass"
    "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "1", "0", "schematic", "ramp, pass 2"
    "Step, error of the second conversion", "≤ 1 LSB", "0", "1", "0", "schematic", "step"
-   "Analog power at 80 MS/s", "≤ 12 mW", "8.69", "", "", "schematic", "ramp, quiet pass"
+   "Analog power at 80 MS/s", "≤ 12 mW", "8.73", "", "", "schematic", "ramp, quiet pass"
    "Offset σ, first direct point", "≤ 2 mV", "1.83", "1.74", "1.98", "schematic", "offset, 30 samples"
    "Offset σ, interpolated point", "≤ 2 mV", "1.22", "1.16", "1.30", "schematic", "offset, 30 samples"
    "Offset σ, second direct point", "≤ 2 mV", "1.41", "1.40", "1.45", "schematic", "offset, 30 samples"
@@ -122,17 +123,17 @@ drawn slice's capacitance extraction. The figures are from the sign-off run
    "Preamp gain at mid-scale", "≥ 6", "8.10", "7.98", "6.59", "schematic", "preamp"
    "Preamp gain at the top of the range", "≥ 6", "7.86", "6.88", "6.66", "schematic", "preamp"
    "Preamp time constant, two latches a side", "≤ 2.5 ns", "2.45", "2.06", "2.48", "schematic", "preamp"
-   "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "3.00", "2.78", "3.42", "schematic", "latch_offset, 30 samples"
-   "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.40", "2.70", "2.32", "schematic", "latch"
-   "Slowest clock phase edge", "≤ 100 ps", "75.1", "96.7", "67.1", "schematic", "clockgen"
-   "Clock phase skew across the array", "≤ 20 ps", "5.8", "5.3", "6.0", "schematic", "clockgen"
+   "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "3.04", "2.77", "3.41", "schematic", "latch_offset, 30 samples"
+   "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.41", "2.71", "2.33", "schematic", "latch"
+   "Slowest clock phase edge", "≤ 100 ps", "67.9", "86.8", "61.5", "schematic", "clockgen"
+   "Clock phase skew across the array", "≤ 20 ps", "5.8", "5.3", "5.9", "schematic", "clockgen"
    "Largest ladder tap error", "≤ 0.1 LSB", "2.6e-6", "2.6e-6", "2.5e-6", "schematic", "ladder"
    "Logic bench, failed checks", "0", "0", "", "", "RTL", "logic, 131,194 checks"
    "Unknown output bits after reset", "0", "0", "", "", "RTL", "logic, reset test"
    "Encoder router violations", "0", "0", "", "", "routed layout", "flow"
    "Encoder setup slack, 5 % derate", "≥ 0 ns", "", "1.54", "1.41", "routed layout", "flow, 100 MHz clock"
    "Encoder hold slack, 5 % derate", "≥ 0 ns", "", "0.587", "0.218", "routed layout", "flow"
-   "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.22", "2.71", "3.21", "extracted", "slice"
+   "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.05", "2.56", "3.04", "extracted", "slice"
 
 Rows marked pending are not met and stand in ``signoff/pending``. The logic and
 flow rows run once, since no process corner bears on them. The flow times the
@@ -159,8 +160,8 @@ Open items
 Plots
 -----
 
-The plots are made by ``lahflash6/plots.py`` (``make plots``) from the run folder
-of the sign-off run above.
+The first three plots were made by ``lahflash6/plots.py`` (``make plots``) from
+the run folder of the sign-off run above.
 
 .. figure:: ramp_transfer.png
 

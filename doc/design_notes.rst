@@ -1932,8 +1932,10 @@ and two singular-matrix warnings each, which the ramp bench's logs hold as well.
 Sign-off run of 2026-12-23
 --------------------------
 
-``.ci/run`` ran once on a clean clone of commit 09dc2c1 with an empty HOME and
-``../shared`` beside it, on an otherwise idle machine of eight cores. It passed
+``.ci/run`` ran once on a clean clone with an empty HOME and ``../shared``
+beside it, on an otherwise idle machine of eight cores, with the sources as they
+stood before the wider phase drivers and the third slice cut. The commit it named
+was later made again, so its hash is not in the history. It passed
 (exit 0) in 89 minutes: pytest (175 cases) took 2 minutes, the spec rows of
 ``signoff/lahflash6.toml`` 79 minutes, its three planted faults 7.8 minutes, and
 ``signoff/slice.toml`` under a minute. Both configurations ended ``SIGNOFF OPEN``.
@@ -2003,3 +2005,92 @@ found free cores once the fast ramps ended at 46 minutes, so the last of them en
 at 78 minutes. The faults then reran the SNDR row nine times. A shorter run needs
 a latch that regenerates in fewer time points, or fewer long converter runs, not
 more cores.
+
+Sign-off run with the wider phase drivers
+-----------------------------------------
+
+``.ci/run`` ran once on a clean clone of commit a4c22ca with an empty HOME and
+nothing beside the clone, on an otherwise idle machine of eight cores
+(2026-12-23). It passed (exit 0) in 72 minutes (4,289 s): pytest (197 cases) took
+2.2 minutes, the spec rows of ``signoff/lahflash6.toml`` 63 minutes, its three
+planted faults 5.5 minutes, and ``signoff/slice.toml`` under a minute. Both
+configurations ended ``SIGNOFF OPEN``, open only on the latch decision time
+(2.71 ns at slow) and the extracted slice's time constant (3.05 ns at typical),
+both on ``signoff/pending``. The lock check had no ``../shared`` to compare and
+printed N/A, so ``signoff lock`` was run in the working copy, where it passed. All
+four planted faults were caught.
+
+Wall time of each run from its folder's file times, one ngspice thread each, with
+up to eight runs sharing the cores (schematic unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Typical
+     - Slow
+     - Fast
+   * - ramp, each segment, two passes
+     - 43 min
+     - 48 to 49 min
+     - 39 to 40 min
+   * - ramp at 100 MS/s, each segment, one pass
+     - 21 min
+     -
+     -
+   * - agreement, each segment (transistor pass and block runs)
+     - 23 min
+     -
+     -
+   * - step
+     - 7.8 min
+     - 8.6 min
+     - 7.2 min
+   * - offset, 30 samples, summed
+     - 14.9 min
+     - 15.5 min
+     - 11.9 min
+   * - model, 3 samples, summed
+     - 3.4 min
+     - 3.6 min
+     - 3.3 min
+   * - latch_offset, 30 samples, summed
+     - 1.5 min
+     - 1.6 min
+     - 1.3 min
+   * - latch
+     - 2.0 min
+     - 2.2 min
+     - 2.1 min
+   * - clockgen, startup
+     - 0.6, 0.6 min
+     - 0.7, 0.6 min
+     - 0.7, 0.6 min
+   * - ladder, loop, preamp
+     - under 5 s
+     - under 5 s
+     - under 5 s
+   * - logic, flow (once)
+     - 0.5 min, 1.9 min
+     -
+     -
+   * - slice (extracted, ``signoff/slice.toml``)
+     - under 5 s
+     - under 5 s
+     - under 5 s
+
+Every run took 15 to 30 % less wall time than in the run above, with the same
+benches and sample counts. We have not found the cause, and the budget is still
+judged on the slower run. The time goes in the same two waves as before.
+
+Datasheet plots
+---------------
+
+``lahflash6/plots.py`` first looked for the ramp segments under the folder names
+that ``make ramp`` gives (``typ_1p20V_27C_fclk_80000000.0_passes_2.0_segment_1.0``),
+and its tests were written to the same names. ``signoff run`` names them
+``typ_1p20V_27C_segment_1``, so ``make plots`` on the sign-off run above stopped
+with a missing folder. The script now takes either name and fails when it finds
+none or both, with a test for each. This change came after the sign-off run and
+was checked with pytest alone. The three plots of ``doc/datasheet.rst`` were then
+made from that run's folder.

@@ -24,16 +24,22 @@ DPI = 100
 
 
 # RAMP
-def segment_folder(run, corner, segment):
-    return Path(run) / "spec" / "ramp" / f"{corner}_fclk_80000000.0_passes_2.0_segment_{segment}.0"
+def segment_folders(run, corner, segment):
+    """Where a two-pass ramp segment lies: signoff run names it by corner and segment,
+    and signoff sim with make ramp's --at values by fclk and passes as well."""
+    parent = Path(run) / "spec" / "ramp"
+    return [parent / f"{corner}_segment_{segment}",
+            parent / f"{corner}_fclk_80000000.0_passes_2.0_segment_{segment}.0"]
 
 
 def read_segment(run, corner, segment, passes=2, latency=2):
     """Levels in pin LSB and codes of the quiet pass of one ramp segment, checked as
     ramp.measure checks them."""
-    folder = segment_folder(run, corner, segment)
-    if not folder.is_dir():
-        raise RecordError(f"{folder}: no such folder (ramp with passes = 2 at {corner})")
+    found = [folder for folder in segment_folders(run, corner, segment) if folder.is_dir()]
+    if len(found) != 1:
+        names = " or ".join(str(folder) for folder in segment_folders(run, corner, segment))
+        raise RecordError(f"{len(found)} ramp folders of segment {segment} at {corner}, expected one of {names}")
+    folder = found[0]
     record = load(folder / "ramp.txt")
     layout = ramp.Layout(segment, passes)
     result = Conversions(record, 0.0, latency)

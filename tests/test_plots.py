@@ -190,7 +190,7 @@ def png_width(path):
 def run(tmp_path_factory):
     run = tmp_path_factory.mktemp("plots") / "lahflash6"
     for segment in (1, 2):
-        folder = plots.segment_folder(run, CORNER, segment)
+        folder = plots.segment_folders(run, CORNER, segment)[0]
         folder.mkdir(parents=True)
         ramp_record(folder / "ramp.txt", segment, 2, ramp.LEVELS, ramp.WARM, ramp.HOLD)
     write_model(run, CORNER, 1, sine_codes(0.0))
@@ -213,5 +213,17 @@ def test_whole_run(run, tmp_path, run_cli):
 def test_missing_ramp_folder_fails(run, tmp_path, run_cli):
     result = run_cli("plots", "--run", run, "--corner", "slow_1p08V_m40C", "--out", tmp_path)
     assert result.returncode == 1 and result.stdout == ""
-    assert "plots: error:" in result.stderr and "passes_2.0_segment_1.0: no such folder" in result.stderr
+    assert "plots: error: 0 ramp folders of segment 1 at slow_1p08V_m40C" in result.stderr
     assert not list(tmp_path.iterdir())
+
+
+def test_ramp_folder_of_make_ramp(run, tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(run / "spec" / "ramp", copy / "spec" / "ramp")
+    signoff_name, sim_name = plots.segment_folders(copy, CORNER, 2)
+    signoff_name.rename(sim_name)
+    level, code = plots.read_segment(copy, CORNER, 2)
+    assert level[0] == pytest.approx(plots.FIRST + plots.STEP * 65)
+    shutil.copytree(sim_name, signoff_name)
+    with pytest.raises(RecordError, match="2 ramp folders of segment 2"):
+        plots.read_segment(copy, CORNER, 2)

@@ -61,13 +61,15 @@ cross halfway between the two references.
 
 Every figure below is from the schematic with estimated wire loads, unless it is
 marked model or extracted, in the run `.ci/run` of 2026-12-23 on a clean clone at
-commit 09dc2c1 with an empty HOME (`signoff run` on `signoff/lahflash6.toml` and
-`signoff/slice.toml`). Both configurations ended `SIGNOFF OPEN`, open only on rows of
-`signoff/pending`, and the run took 89 minutes on eight cores. The SNDR rows are the
+commit a4c22ca with an empty HOME and nothing beside the clone (`signoff run` on
+`signoff/lahflash6.toml` and `signoff/slice.toml`). Both configurations ended
+`SIGNOFF OPEN`, open only on rows of `signoff/pending`, and the run took 72 minutes on
+eight cores. With no `../shared` beside the clone the lock check had nothing to
+compare, and `signoff lock` in the working copy passed. The SNDR rows are the
 model's, with parameters from block simulations of the schematic at the same corner
 and sample. The drawn slice is checked alone (DRC clean, LVS matched, extracted), but
 its extraction does not yet stand in the converter benches, so the converter rows are
-all schematic.
+all schematic. `doc/datasheet.rst` holds the same figures with its plots.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -77,7 +79,7 @@ all schematic.
 | Ramp at 100 MS/s, missing codes (stretch) | 0 | 0 |  |  | ramp, fclk = 100 MHz, one pass |
 | Supply noise in phase, largest code move | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
 | Step, error of the second conversion | ≤ 1 LSB | 0 | 1 | 0 | step |
-| Analog power at 80 MS/s | ≤ 12 mW | 8.69 |  |  | ramp, quiet pass |
+| Analog power at 80 MS/s | ≤ 12 mW | 8.73 |  |  | ramp, quiet pass |
 | Offset σ, first direct point | ≤ 2 mV | 1.83 | 1.74 | 1.98 | offset, 30 samples |
 | Offset σ, interpolated point | ≤ 2 mV | 1.22 | 1.16 | 1.30 | offset, 30 samples |
 | Offset σ, second direct point | ≤ 2 mV | 1.41 | 1.40 | 1.45 | offset, 30 samples |
@@ -89,17 +91,17 @@ all schematic.
 | Preamp gain at mid-scale | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
 | Preamp gain at the top of the range | ≥ 6 | 7.86 | 6.88 | 6.66 | preamp |
 | Preamp time constant, two real latches a side | ≤ 2.5 ns | 2.45 | 2.06 | 2.48 | preamp |
-| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.00 | 2.78 | 3.42 | latch_offset, 30 samples |
-| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.40 | 2.70 | 2.32 | latch |
-| Slowest clock phase edge | ≤ 100 ps | 75.1 | 96.7 | 67.1 | clockgen |
-| Clock phase skew across the array | ≤ 20 ps | 5.8 | 5.3 | 6.0 | clockgen |
+| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.04 | 2.77 | 3.41 | latch_offset, 30 samples |
+| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.41 | 2.71 | 2.33 | latch |
+| Slowest clock phase edge | ≤ 100 ps | 67.9 | 86.8 | 61.5 | clockgen |
+| Clock phase skew across the array | ≤ 20 ps | 5.8 | 5.3 | 5.9 | clockgen |
 | Largest ladder tap error | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder |
 | Logic bench, failed checks | 0 | 0 | | | logic, 131,194 checks |
 | Unknown output bits after reset | 0 | 0 | | | logic, reset test in Icarus |
 | Encoder flow, router violations | 0 | 0 | | | flow |
 | Encoder setup slack, slow and fast library, 5 % derate | ≥ 0 ns | 1.54 and 1.41 | | | flow, 100 MHz clock |
 | Encoder hold slack, slow and fast library, 5 % derate | ≥ 0 ns | 0.587 and 0.218 | | | flow |
-| Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.22 | 2.71 | 3.21 | slice, `signoff/slice.toml` |
+| Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.05 | 2.56 | 3.04 | slice, `signoff/slice.toml` |
 
 The logic and flow rows are run once, since no process corner bears on them, and the
 flow times the kit's slow and fast libraries itself. The agreement compares the
