@@ -115,7 +115,7 @@ configurations ended ``SIGNOFF OPEN``, open only on rows of ``signoff/pending``.
    "Offset σ, first direct point", "≤ 2 mV", "1.83", "1.74", "1.98", "schematic", "offset, 30 samples"
    "Offset σ, interpolated point", "≤ 2 mV", "1.22", "1.16", "1.30", "schematic", "offset, 30 samples"
    "Offset σ, second direct point", "≤ 2 mV", "1.41", "1.40", "1.45", "schematic", "offset, 30 samples"
-   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.57", "34.95", "34.69", "model", "model, 3 samples"
+   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.57", "34.95", "34.70", "model", "model, 3 samples"
    "Model codes equal to the transistor ramp's", "≥ 95 %", "100.0", "", "", "model and schematic", "agreement, both segments"
    "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and schematic", "agreement, both segments"
    "Bias loop phase margin", "≥ 60°", "69.9", "77.1", "66.9", "schematic", "loop"

@@ -83,7 +83,7 @@ all schematic. `doc/datasheet.rst` holds the same figures with its plots.
 | Offset σ, first direct point | ≤ 2 mV | 1.83 | 1.74 | 1.98 | offset, 30 samples |
 | Offset σ, interpolated point | ≤ 2 mV | 1.22 | 1.16 | 1.30 | offset, 30 samples |
 | Offset σ, second direct point | ≤ 2 mV | 1.41 | 1.40 | 1.45 | offset, 30 samples |
-| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.57 | 34.95 | 34.69 | model, 3 samples |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.57 | 34.95 | 34.70 | model, 3 samples |
 | Model codes equal to the transistor ramp's | ≥ 95 % | 100.0 |  |  | agreement, both segments |
 | Largest model and transistor code difference | ≤ 1 LSB | 0 |  |  | agreement, both segments |
 | Bias loop phase margin | ≥ 60° | 69.9 | 77.1 | 66.9 | loop |
