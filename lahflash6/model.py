@@ -8,7 +8,6 @@ import numpy as np
 from scipy import signal
 
 from . import ramp
-from .conversion import Conversions
 from .record import RecordError
 
 BITS = 6
@@ -174,6 +173,17 @@ def harmonic_bins(cycles, samples, harmonics=HARMONICS):
     return np.minimum(folded, samples - folded)
 
 
+def power_spectrum(codes):
+    """One-sided power of bins 0..N/2 in codes squared, DC left out."""
+    codes = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:] *= 2
+    if codes.size % 2 == 0:
+        power[-1] /= 2
+    power[0] = 0
+    return power
+
+
 def spectrum_figures(codes, samples=SAMPLES, cycles=CYCLES):
     """SNDR, SFDR and ENOB of a coherent sine record, without a window.
 
@@ -181,12 +191,7 @@ def spectrum_figures(codes, samples=SAMPLES, cycles=CYCLES):
     beside it must hold less than LEAKAGE_LIMIT_DB of its power, which a record cut
     short or a tone off its bin by a hundredth of a bin does not meet.
     """
-    codes = check_record(codes, samples, cycles)
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power[1:] *= 2
-    if samples % 2 == 0:
-        power[-1] /= 2
-    power[0] = 0
+    power = power_spectrum(check_record(codes, samples, cycles))
 
     peak = int(np.argmax(power))
     if peak != cycles:
@@ -763,10 +768,7 @@ def ramp_conversions(record, segment, latency=2):
     """Conversions of the quiet pass of one ramp segment, checked as the ramp measurement
     checks them: their number, and each level at its place in pin LSB."""
     layout = ramp.Layout(segment, 1)
-    result = Conversions(record, 0.0, latency)
-    ramp._check_count(record, len(result), layout)
-    ramp._check_levels(record, result, layout)
-    return layout, result
+    return layout, ramp.conversions(record, layout, latency)
 
 
 def ramp_source(record, conversions, lsb):

@@ -8,7 +8,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from . import cli, model, ramp
-from .conversion import Conversions, ideal_codes
+from .conversion import ideal_codes
 from .record import RecordError, load
 
 POINTS = 63
@@ -42,9 +42,7 @@ def read_segment(run, corner, segment, passes=2, latency=2):
     folder = found[0]
     record = load(folder / "ramp.txt")
     layout = ramp.Layout(segment, passes)
-    result = Conversions(record, 0.0, latency)
-    ramp._check_count(record, len(result), layout)
-    ramp._check_levels(record, result, layout)
+    result = ramp.conversions(record, layout, latency)
     quiet = layout.judged(1)
     return (result.level / result.lsb)[quiet], result.code[quiet]
 
@@ -151,8 +149,7 @@ def worst_sndr(runs):
 
 def spectrum_dbfs(codes, samples=model.SAMPLES):
     """Power of bins 1..samples/2 against a full-scale sine of FULL_SCALE codes, no window."""
-    power = 2 * np.abs(np.fft.rfft(codes - np.mean(codes)))[1:] ** 2
-    power[-1] /= 2
+    power = model.power_spectrum(codes)[1:]
     full_scale = FULL_SCALE**2 * samples**2 / 2
     return 10 * np.log10(np.maximum(power / full_scale, 1e-30))
 

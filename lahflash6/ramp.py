@@ -114,11 +114,17 @@ def _check_levels(record, result, layout):
         )
 
 
-def measure(record, segment, passes, levels=LEVELS, warm=WARM, hold=HOLD, latency=2):
-    layout = Layout(segment, passes, levels, warm, hold)
+def conversions(record, layout, latency=2):
+    """The record's conversions, checked in number and in level against the layout."""
     result = Conversions(record, 0.0, latency)
     _check_count(record, len(result), layout)
     _check_levels(record, result, layout)
+    return result
+
+
+def measure(record, segment, passes, levels=LEVELS, warm=WARM, hold=HOLD, latency=2):
+    layout = Layout(segment, passes, levels, warm, hold)
+    result = conversions(record, layout, latency)
 
     quiet = layout.judged(1)
     figures = static_figures(result.code[quiet], result.ideal[quiet])
