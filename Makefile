@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/encoder.sv rtl/encoder_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv gds picture test signoff check ramp supply-rails crossings plots clean
+.PHONY: all rtl venv gds merged picture test signoff check ramp supply-rails crossings plots clean
 
 all: rtl venv
 
@@ -42,6 +42,17 @@ $(SLICE_GDS): layout/slice.py cells/slice.spice cells/latch.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/slice.py -rd out=$@
 
+# The converter benches simulate the drawn slice: signoff's extraction with the
+# parallel fingers of each device merged and every capacitor kept.
+MERGED_SLICE := $(BUILD)/merged/slice.spice
+
+merged: $(MERGED_SLICE)
+
+$(MERGED_SLICE): $(SLICE_GDS) cells/slice.spice cells/preamp.spice cells/latch.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/slice.toml slice
+	python3 layout/merge_fingers.py $(BUILD)/extracted/slice.spice $@
+
 # The picture is committed, so it is remade only on request.
 picture: $(SLICE_GDS)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/picture.py -rd gds=$(SLICE_GDS) -rd out=doc/slice_layout.png
@@ -52,7 +63,7 @@ test: rtl venv
 
 # SIGN-OFF
 # Every configuration in signoff/ runs whole, and any FAIL or ERROR fails the target.
-signoff: rtl venv gds
+signoff: rtl venv gds merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
@@ -62,7 +73,7 @@ check: test signoff
 # that the 100 MS/s row does not add runs of its own.
 RAMP_AT := --at fclk=80e6 --at segment=1,2
 
-ramp: rtl venv
+ramp: rtl venv merged
 	signoff sim signoff/lahflash6.toml ramp --corner typ_1p20V_27C $(RAMP_AT) --at passes=2
 
 # SUPPLY NOISE ON EACH RAIL ALONE
@@ -70,7 +81,7 @@ ramp: rtl venv
 # doubles the bench's time limit. Results go in doc/design_notes.rst.
 CORNER ?= typ_1p20V_27C
 
-supply-rails: rtl venv
+supply-rails: rtl venv merged
 	signoff sim tb/rails.toml ramp --corner $(CORNER) $(RAMP_AT) --at passes=4 --out build/signoff/supply_rails_$(CORNER)
 
 # CROSSINGS
@@ -88,7 +99,7 @@ CROSSING_TARGETS := $(addprefix crossing-,$(CROSSING_RUNS))
 # make -k -j 2 crossings runs them all, two at a time, each with its own folder and log.
 crossings: $(CROSSING_TARGETS)
 
-$(CROSSING_TARGETS): crossing-%:
+$(CROSSING_TARGETS): crossing-%: merged
 	@mkdir -p $(BUILD)/signoff/crossings
 	@echo "crossing run $*"
 	@signoff sim tb/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \

@@ -65,72 +65,37 @@ cw_l_low l vssa 100f
 cw_l_high l vssa 100f
 cw_lb_low lb vssa 100f
 cw_lb_high lb vssa 100f
-* Output straps to the latches and to the neighbour slice, about 40 um of Metal2.
-* They sit here, on the slice ports, because LVS compares the slice with a
-* schematic that holds devices only. The drawn slice carries more, see
-* doc/design_notes.rst.
-cw_p0 p0 vssa 6f
-cw_n0 n0 vssa 6f
+* Bridge straps. The drawn slice (build/merged/slice.spice) carries the wiring of
+* its own outputs and latches. The bridge latches between slices are not drawn,
+* so each of their two inputs keeps a strap estimate of about 40 um of Metal2.
 cw_p1 p1 vssa 6f
-cw_n1 n1 vssa 6f
-cw_p2 p2 vssa 6f
 cw_n2 n2 vssa 6f
 cw_p3 p3 vssa 6f
-cw_n3 n3 vssa 6f
-cw_p4 p4 vssa 6f
 cw_n4 n4 vssa 6f
 cw_p5 p5 vssa 6f
-cw_n5 n5 vssa 6f
-cw_p6 p6 vssa 6f
 cw_n6 n6 vssa 6f
 cw_p7 p7 vssa 6f
-cw_n7 n7 vssa 6f
-cw_p8 p8 vssa 6f
 cw_n8 n8 vssa 6f
 cw_p9 p9 vssa 6f
-cw_n9 n9 vssa 6f
-cw_p10 p10 vssa 6f
 cw_n10 n10 vssa 6f
 cw_p11 p11 vssa 6f
-cw_n11 n11 vssa 6f
-cw_p12 p12 vssa 6f
 cw_n12 n12 vssa 6f
 cw_p13 p13 vssa 6f
-cw_n13 n13 vssa 6f
-cw_p14 p14 vssa 6f
 cw_n14 n14 vssa 6f
 cw_p15 p15 vssa 6f
-cw_n15 n15 vssa 6f
-cw_p16 p16 vssa 6f
 cw_n16 n16 vssa 6f
 cw_p17 p17 vssa 6f
-cw_n17 n17 vssa 6f
-cw_p18 p18 vssa 6f
 cw_n18 n18 vssa 6f
 cw_p19 p19 vssa 6f
-cw_n19 n19 vssa 6f
-cw_p20 p20 vssa 6f
 cw_n20 n20 vssa 6f
 cw_p21 p21 vssa 6f
-cw_n21 n21 vssa 6f
-cw_p22 p22 vssa 6f
 cw_n22 n22 vssa 6f
 cw_p23 p23 vssa 6f
-cw_n23 n23 vssa 6f
-cw_p24 p24 vssa 6f
 cw_n24 n24 vssa 6f
 cw_p25 p25 vssa 6f
-cw_n25 n25 vssa 6f
-cw_p26 p26 vssa 6f
 cw_n26 n26 vssa 6f
 cw_p27 p27 vssa 6f
-cw_n27 n27 vssa 6f
-cw_p28 p28 vssa 6f
 cw_n28 n28 vssa 6f
 cw_p29 p29 vssa 6f
-cw_n29 n29 vssa 6f
-cw_p30 p30 vssa 6f
 cw_n30 n30 vssa 6f
-cw_p31 p31 vssa 6f
-cw_n31 n31 vssa 6f
 .ends flash

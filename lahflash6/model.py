@@ -405,6 +405,19 @@ def array_circuit(supply_step=False):
 
 
 SWEEP_CASES = ("nominal", "vdda", "vssa")
+PREAMP_CELL = Path(__file__).resolve().parents[1] / "cells" / "preamp.spice"
+
+
+def preamp_source(netlist):
+    """The preamp subcircuit for the DC sweep. Where the drawn slice stands in, the
+    netlist holds its flat extraction and no preamp of its own, so the schematic
+    preamp is read from cells/. LVS holds the drawn devices equal to it, and a DC
+    sweep sees no capacitance."""
+    if re.search(r"^\s*\.subckt\s+preamp\b", Path(netlist).read_text(errors="replace"), re.I | re.M):
+        return []
+    if not PREAMP_CELL.is_file():
+        raise RecordError(f"{PREAMP_CELL}: no such file")
+    return [f".include {PREAMP_CELL}"]
 
 
 def sweep_columns():
@@ -436,7 +449,8 @@ def sweep_array(blocks):
         f"echo {DONE}",
         ".endc",
     ]
-    blocks.run("sweep", blocks.deck("lahflash6 model, preamp array DC sweep", array_circuit() + control))
+    blocks.run("sweep", blocks.deck("lahflash6 model, preamp array DC sweep",
+                                    preamp_source(blocks.netlist) + array_circuit() + control))
     return {case: read_sweep(blocks.folder / f"sweep_{case}.txt") for case in SWEEP_CASES}
 
 
@@ -671,22 +685,40 @@ def noise_circuit():
         "rinp srcp vinp 200 noisy=0",
         "rinn srcn vinn 200 noisy=0",
         "",
-        "* PREAMP WITH ITS LATCHES IN TRACK",
+        "* SLICE WITH ITS LATCHES IN TRACK",
+        "* Preamp j is the second preamp of its slice, so its outputs p1 and n1 carry",
+        "* the slice's own wiring (the drawn slice's extraction, where it stands in)",
+        "* and latches D_1 and I_0. p1 also feeds the bridge latch to the next slice,",
+        "* and n0 the one from the slice below, each with its far input held at the",
+        "* outputs' common mode and the strap estimate of cells/flash.spice.",
         "xladder vrefh vrefl " + " ".join(f"t{k}" for k in range(PREAMPS)) + " vssa ladder",
         "xbias ibias vrefl vbn vbp vdda vssa bias",
         "cvbp vbp vdda 24p   ; bleed gates of the other preamps and strap, as in the preamp bench",
         "cvbn vbn vssa 60p   ; tail gates of the other preamps and strap",
-        f"xpre vinp vinn t{j} t{PREAMPS - 1 - j} outp outn vbn vbp vdda vssa preamp",
-        "xd outp outn track 0 0 track od odb vdda vssa latch",
-        "xi outp outn track 0 0 track oi oib vdda vssa latch",
-        "cw_p outp vssa 6f   ; output strap, as in the slice",
-        "cw_n outn vssa 6f",
+        f"xs vinp vinn t{j - 1} t{PREAMPS - j} t{j} t{PREAMPS - 1 - j} vbn vbp track 0 0 track"
+        " p0 n0 outp outn d0 i0 d1 vdda vssa slice",
+        "xbridge_high outp far_high track 0 0 track bh bhb vdda vssa latch",
+        "xbridge_low far_low n0 track 0 0 track bl blb vdda vssa latch",
+        "bfar farsrc 0 v = (v(outp) + v(outn))/2",
+        "rfar_high farsrc far_high 10k noisy=0",
+        "rfar_low farsrc far_low 10k noisy=0",
+        "cw_p outp vssa 6f   ; bridge strap, as in cells/flash.spice",
+        "cw_n n0 vssa 6f",
         "",
         "* POLY RESISTOR NOISE CHECK",
         "itest 0 rtest 1u",
         "xrtest rtest 0 vssa rppd w=1u l=20u b=0",
         "bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)",
     ]
+
+
+def latch_gate(netlist, slice_name, latch, node):
+    """Name of a latch's inner node inside slice instance slice_name: a flat
+    extraction renames x/n to x_n, while the schematic keeps the hierarchy."""
+    text = Path(netlist).read_text(errors="replace")
+    if re.search(rf"\b{latch}_{node}\b", text):
+        return f"{slice_name}.{latch}_{node}"
+    return f"{slice_name}.{latch}.{node}"
 
 
 def preamp_noise(blocks):
@@ -697,6 +729,7 @@ def preamp_noise(blocks):
     ngspice's devices make no noise in transient, so this is an estimate from .noise.
     """
     j = NOISE_PREAMP
+    gp, gn = (latch_gate(blocks.netlist, "xs", "xd1", side) for side in ("gp", "gn"))
     control = [
         ".control",
         "option noopiter",
@@ -712,7 +745,7 @@ def preamp_noise(blocks):
         "alter vdiff dc = $&level",
         "ac dec 40 100k 10g",
         "let response = mag(v(outp) - v(outn))",
-        "let held = mag(v(xd.gp) - v(xd.gn))",
+        f"let held = mag(v({gp}) - v({gn}))",
         "meas ac gain_ac find response at=100k",
         "meas ac held_gain find held at=100k",
         "let corner = gain_ac/sqrt(2)",
@@ -721,7 +754,7 @@ def preamp_noise(blocks):
         "echo preamp_ac 0 $&gain_ac $&held_gain $&tau_ps",
         "* Plots op1 and ac1 come first, so each noise run leaves its spectra and",
         "* totals in noise1 and noise2, then noise3 and noise4.",
-        "noise v(xd.gp, xd.gn) vdiff dec 20 10k 100g",
+        f"noise v({gp}, {gn}) vdiff dec 20 10k 100g",
         "let held_uv = noise2.onoise_total*1e6",
         "echo held_noise 0 $&held_uv",
         "noise v(rtest) vdiff dec 1 1k 10k",

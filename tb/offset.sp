@@ -48,13 +48,12 @@ xpre2 vinp vinn t2 t29 p2 n2 vbn vbp vdda vssa preamp
 xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
 
 * OUTPUT STRAP ESTIMATES
-* As in cells/flash.spice, on the slice ports and on preamp 2.
-cw_p0 p0 vssa 6f
-cw_n0 n0 vssa 6f
+* The slice is the drawn one and carries its own wiring. As in cells/flash.spice,
+* the bridge latch's two inputs keep a strap estimate, and preamp 2, a schematic
+* stand-in for the next slice's first preamp, has one on its other output.
 cw_p1 p1 vssa 6f
-cw_n1 n1 vssa 6f
-cw_p2 p2 vssa 6f
 cw_n2 n2 vssa 6f
+cw_p2 p2 vssa 6f
 
 * RS LATCH STATES
 * Held in each trial's operating point and released at its start. Left free,
