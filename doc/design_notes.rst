@@ -1600,6 +1600,148 @@ in, since its netlist carries the wiring itself. The operating-point probes of
 the ramp bench name nets inside the slice (``xslice0.xpre0.taila``), which the
 flat extracted netlist renames (``xpre0_taila``), so they change at the same time.
 
+Preamp scaled by 1.5
+~~~~~~~~~~~~~~~~~~~~
+
+As a fourth attempt on the slice's time constant we scaled every preamp width by
+1.5 on a copy of the tree, with every length and finger width kept. The tails
+then carry 120 µA each, since their gates sit on the shared bias lines. The input
+pairs took six fingers a device, and a plain ABBA row of three drain strips a
+device has no common centroid, so a dummy pair was added in the middle (A B B,
+dummies, A A B), which gives both devices equal first and second moments. The
+``cvbp`` and ``cvbn`` estimates of ``tb/slice.sp`` and ``tb/preamp.sp`` were
+scaled by 1.5 with the gates they stand for. DRC was clean, LVS matched and the
+planted strap fault was still caught (``signoff run signoff/slice.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Third cut
+     - Preamp x1.5
+   * - slice.tau_ns, typical, slow, fast (extracted)
+     - 3.051, 2.562, 3.045 ns
+     - 2.751, 2.287, 2.738 ns
+   * - p0, n0, p1, n1 in total
+     - 34.4, 34.4, 34.7, 37.1 fF
+     - 49.3, 47.9, 40.8, 51.6 fF
+   * - slice size
+     - 109.75 µm × 79.31 µm
+     - 160.44 µm × 79.77 µm
+   * - preamp bench tau, typical, slow, fast (schematic)
+     - 2.45, 2.06, 2.48 ns
+     - 2.15, 1.79, 2.17 ns
+   * - preamp gain, typical, slow, fast (schematic)
+     - 8.10, 7.98, 6.59
+     - 8.10, 7.98, 6.59
+
+The preamp rows became 50 µm wider than the latch rows, and the output tracks grew
+with them, which ate most of the gain in bandwidth. The 32 preamps would draw about
+9.2 mW (from the tail currents, not a run), and the converter about 11.8 mW
+against the 12 mW row. A fit of the four extracted runs, tau = D + (L + r W)/k with
+W the wiring on each output, gives at typical D = 1.55 ns, L = 0.77 ns and
+r = 0.021 ns/fF. With the wiring held at 48.6 fF it needs k of about 1.9, about
+14.3 mW for the converter. At k = 1.5 the outputs would have to come down to
+about 31 fF. The attempt was not kept, and the converter benches were not run with it.
+
+Drawn slice in the converter benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slice's layout key is now set in ``signoff/lahflash6.toml``, so the ramp,
+step, offset, model and agreement benches simulate the drawn slice. The estimated
+output straps went with it from ``cells/flash.spice`` and ``tb/offset.sp``, except
+on the two inputs of each bridge latch (p of preamp j and n of preamp j+1 for odd
+j). The bridge latches sit between slices and are not drawn, so their 6 fF
+estimate stays.
+
+* ``signoff extract`` gives each PCell finger as a device of its own, 232 devices
+  against the schematic's 99. A ramp spends nearly all of its time in device
+  evaluation, so the extraction as written would have slowed it by about the
+  factor the offset bench showed (1.5 to 2.5 minutes), past CI's limit.
+* ``layout/merge_fingers.py`` (``make merged``) rewrites the extraction with
+  parallel fingers as one device of total width, ``ng`` fingers and summed
+  junction areas and perimeters, and drops the dummies whose four terminals share
+  one net. Every capacitor stays. The slice's ``extracted`` key points at
+  ``build/merged/slice.spice``, which holds 103 devices.
+* The kit's threshold mismatch scales with the instance's total W L, so a merged
+  device draws its mismatch as the schematic's multi-finger device does. Its
+  width and length terms (4 nm and 2 nm each instance) are not averaged over the
+  fingers as they are in the finger-by-finger extraction.
+* ``tb/operating_point.inc`` reads the tail nodes by their flat names
+  (``xslice0.xpre0_taila``).
+* The model's AC and noise run now holds a whole slice, with its latches in track
+  and a bridge latch on each outer output, in place of one preamp with two latches
+  and a strap estimate. Its time constant is then the drawn one. The DC sweep of
+  the 32 preamps still reads ``cells/preamp.spice``, since the flat extraction
+  holds no preamp subcircuit. LVS holds the drawn devices equal to it, and a DC
+  sweep sees no capacitance.
+
+First runs, one bench at one corner each (extracted slice, fingers merged):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Wall time
+   * - ``offset --samples 3`` at typical
+     - σ 1.70, 0.25 and 0.94 mV
+     - 1.6 min
+   * - ``offset`` at fast, 30 samples
+     - σ 1.78, 1.21 and 1.56 mV (schematic 1.98, 1.30 and 1.45)
+     - 14.7 min
+   * - ``model`` at typical, 3 samples
+     - SNDR 34.25 to 34.61 dB, time constant 2.85 to 3.02 ns
+     - 4.0 min
+   * - ``step`` at slow
+     - 3 LSB after the up step (schematic 1 LSB), missed
+     - 12.2 min
+
+The offset bench runs as fast on the merged extraction as on the schematic. The
+step row is missed at slow, at the up step (106.05 ns). The conversion after it
+reads 60 where the settled code is 63, so the top three points have not crossed.
+
+Step settling at slow on the drawn slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic the PMOS track switches had been widened from 0.5 to 1 µm to meet
+this row at slow (see "Step recovery and the track switches"). The drawn latch
+gates carry another 9 to 11 fF of wiring each, so we tried wider PMOS switches
+again, each on a copy of the tree with the slice redrawn, DRC clean and LVS
+matched (``signoff sim ... step --corner slow_1p08V_m40C``, extracted slice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS track switch
+     - step.error_lsb at slow
+     - Worst step
+   * - 1 µm (as built)
+     - 3 LSB
+     - up, 106.05 ns
+   * - 1.5 µm
+     - 2 LSB
+     - up, 106.05 ns
+   * - 2 µm, two fingers
+     - 2 LSB
+     - down, 206.05 ns
+
+The 2 µm switch also cost the rows it loads. The preamp bench's time constant
+rose to 2.50 ns at typical and 2.54 ns at fast (schematic), over the 2.5 ns row,
+and the sb edge at slow to 95.9 ps. The latch offset bench, run at slow for all
+three common modes, gave σ 2.77, 3.15 and 3.63 mV at 0.6, 0.85 and 1.07 V (the
+last two rows are judged at typical and fast, which were not run). Its latch decision at slow fell from 2.71 to 2.35 ns. Neither
+width meets the row, and the down step gets worse as the up step gets better, so
+the switch alone is not the cause. Neither was kept. The row stays pending with
+the 1 µm switch's 3 LSB.
+
+The 2 µm copy's first step run stopped with "timestep too small" in its operating
+point. Dynamic and true gmin stepping had met a singular matrix at an input
+device's internal noise node, as the offset trials once did. The converter decks
+now set the offset bench's 1 Tohm shunt (``tb/converter.inc``). On the tree as
+built, the step at slow read 3 LSB with and without it.
+
+
 Encoder logic bench and flow
 ----------------------------
 

@@ -8,6 +8,11 @@
 .include cells/flash.spice
 .include tb/encoder_cosim.inc
 
+* OPERATING POINT
+* Gmin stepping can meet a singular matrix at a device's internal noise node, and
+* then fails on the whole array. A 1 Tohm shunt on every node keeps it regular.
+.option rshunt=1e12
+
 * TIMING
 * Conversion m samples at the falling clk edge at (m + 0.5)/fclk. Its input level
 * starts to move 1 ns after the edge before, so it has nearly a whole period to settle.
