@@ -92,32 +92,37 @@ Results
 -------
 
 Each figure is marked by where it comes from. Schematic figures are
-transistor-level ngspice runs of the hand-written cells with estimated wire loads
-(6 fF on each preamp output). Model figures are from the behavioural model in
-``lahflash6/model.py``, whose parameters come from block simulations of the
-schematic at the same corner and mismatch sample. Extracted figures are from the
-drawn slice's capacitance extraction. Every figure is from one run of
-``.ci/run`` on 2026-12-23, on a clean clone of commit a4c22ca with an empty HOME
-(``signoff run`` on ``signoff/lahflash6.toml`` and ``signoff/slice.toml``). Both
-configurations ended ``SIGNOFF OPEN``, open only on rows of ``signoff/pending``.
+transistor-level ngspice runs of the hand-written cells. Figures marked drawn
+slice come from the converter benches with the drawn slice's capacitance
+extraction (parallel fingers merged) in place of each slice, and the ladder,
+bias, clock driver and bridge latches from their schematics, with a 6 fF strap
+estimate on each bridge latch input. Model figures are from the behavioural model
+in ``lahflash6/model.py``, whose parameters come from block simulations at the
+same corner and mismatch sample (the preamp bandwidth and noise on the drawn
+slice). Every figure is from one run of ``.ci/run`` on 2026-12-23, on a clean
+clone of commit 607d7d3 with an empty HOME (``signoff run`` on
+``signoff/lahflash6.toml`` and ``signoff/slice.toml``). ``signoff/slice.toml``
+ended ``SIGNOFF OPEN``. ``signoff/lahflash6.toml`` ended ``SIGNOFF FAIL`` on the
+model agreement row, which now stands in ``signoff/pending``. No run has been
+made since.
 
 .. csv-table::
    :header: "Row", "Limit", "Typical", "Slow", "Fast", "From", "Bench"
    :widths: 34, 9, 9, 9, 9, 10, 20
 
-   "Ramp, largest error", "≤ 1 LSB", "0", "0", "0", "schematic", "ramp, both segments"
-   "Ramp, missing codes", "0", "0", "0", "0", "schematic", "ramp, both segments"
-   "Ramp, code reversals", "0", "0", "0", "0", "schematic", "ramp, both segments"
-   "Ramp at 100 MS/s, missing codes (stretch)", "0", "0", "", "", "schematic", "ramp, one pass"
-   "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "1", "0", "schematic", "ramp, pass 2"
-   "Step, error of the second conversion", "≤ 1 LSB", "0", "1", "0", "schematic", "step"
-   "Analog power at 80 MS/s", "≤ 12 mW", "8.73", "", "", "schematic", "ramp, quiet pass"
-   "Offset σ, first direct point", "≤ 2 mV", "1.83", "1.74", "1.98", "schematic", "offset, 30 samples"
-   "Offset σ, interpolated point", "≤ 2 mV", "1.22", "1.16", "1.30", "schematic", "offset, 30 samples"
-   "Offset σ, second direct point", "≤ 2 mV", "1.41", "1.40", "1.45", "schematic", "offset, 30 samples"
-   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.57", "34.95", "34.70", "model", "model, 3 samples"
-   "Model codes equal to the transistor ramp's", "≥ 95 %", "100.0", "", "", "model and schematic", "agreement, both segments"
-   "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and schematic", "agreement, both segments"
+   "Ramp, largest error", "≤ 1 LSB", "1", "0", "1", "drawn slice", "ramp, both segments"
+   "Ramp, missing codes", "0", "0", "0", "0", "drawn slice", "ramp, both segments"
+   "Ramp, code reversals", "0", "0", "0", "0", "drawn slice", "ramp, both segments"
+   "Ramp at 100 MS/s, missing codes (stretch)", "0", "0", "", "", "drawn slice", "ramp, one pass"
+   "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "1", "0", "drawn slice", "ramp, pass 2"
+   "Step, error of the second conversion (pending)", "≤ 1 LSB", "1", "3", "1", "drawn slice", "step"
+   "Analog power at 80 MS/s", "≤ 12 mW", "9.28", "", "", "drawn slice", "ramp, quiet pass"
+   "Offset σ, first direct point", "≤ 2 mV", "1.71", "1.66", "1.78", "drawn slice", "offset, 30 samples"
+   "Offset σ, interpolated point", "≤ 2 mV", "1.06", "1.03", "1.21", "drawn slice", "offset, 30 samples"
+   "Offset σ, second direct point", "≤ 2 mV", "1.49", "1.48", "1.56", "drawn slice", "offset, 30 samples"
+   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.25", "34.57", "34.52", "model", "model, 3 samples"
+   "Model codes equal to the transistor ramp's (pending)", "≥ 95 %", "88.06", "", "", "model and drawn slice", "agreement, both segments"
+   "Largest model and transistor code difference", "≤ 1 LSB", "1", "", "", "model and drawn slice", "agreement, both segments"
    "Bias loop phase margin", "≥ 60°", "69.9", "77.1", "66.9", "schematic", "loop"
    "Bias loop start-up to 5 mV", "≤ 2000 ns", "642", "529", "773", "schematic", "startup"
    "Preamp gain at mid-scale", "≥ 6", "8.10", "7.98", "6.59", "schematic", "preamp"
@@ -146,16 +151,21 @@ Open items
 * The latch decides a 1 mV input in 2.3 to 2.7 ns against the 1 ns of the
   latch row. Its trickle-fed first stage, which meets the offset rows, is the
   slower one, and three attempts are recorded in ``doc/design_notes.rst``. The
-  converter rows are met with this latch.
-* The specification asks for the offset rows on the extracted slice. The slice
-  is drawn, DRC clean and LVS matched, but its extraction does not yet stand in the
-  converter benches, so the offset rows here are schematic. Each preamp output of
-  the drawn slice carries 34 to 37 fF of wiring against the 6 fF it was sized for,
-  and its time constant is 3.05 ns against 2.5 ns.
+  ramp and offset rows are met with this latch.
+* The offset rows are met on the drawn slice. Its preamp time constant is
+  3.05 ns against 2.5 ns, since each preamp output carries 34 to 37 fF of
+  wiring against the 6 fF it was sized for.
+* The step row is missed at slow on the drawn slice (3 LSB). The high preamp
+  output slews back from near vdda at about 10 µA against the bleed, and a reset
+  across the preamp outputs in the hold phase met the row in a trial that is not
+  yet drawn.
+* The model and the transistor ramp agree at 88 % against 95 %. The ramp reads
+  one code low a quarter LSB above every slice's first direct point.
 * The SNDR stretch goal of 35 dB is missed at every corner by the worst of the
-  three samples (34.57 to 34.95 dB).
-* The rail-alone supply passes and the crossing runs are outside CI. Their
-  results, misses included, are in ``doc/design_notes.rst``.
+  three samples (34.25 to 34.57 dB).
+* The rail-alone supply passes and the crossing runs are outside CI and were
+  run on the schematic slice. Their results, misses included, are in
+  ``doc/design_notes.rst``.
 
 Plots
 -----
@@ -165,7 +175,7 @@ the run folder of the sign-off run above.
 
 .. figure:: ramp_transfer.png
 
-   Transfer of the transistor ramp at typical (schematic), both segments of the
+   Transfer of the transistor ramp at typical (drawn slice), both segments of the
    quiet pass, with the DNL and INL that its half-LSB steps resolve.
 
 .. figure:: model_spectrum.png
@@ -176,7 +186,7 @@ the run folder of the sign-off run above.
 .. figure:: offset_histogram.png
 
    Trip-point offsets of the slice's three points at typical over 30 mismatch
-   samples (schematic).
+   samples (drawn slice).
 
 .. figure:: slice_layout.png
 

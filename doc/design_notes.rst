@@ -1562,7 +1562,8 @@ fast corner was run with the second cut.
 What the drawn slice still needs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted slice does not yet stand in ``signoff/lahflash6.toml``. Its time
+The estimate below was made before the extraction stood in the converter
+benches (see "Drawn slice in the converter benches"). The slice's time
 constant needs about a third more gain-bandwidth from the preamp at equal gain.
 An estimate from the recorded figures, not a run, shows that tail current alone
 can't give it within the power row:
@@ -1592,13 +1593,10 @@ about 1.5 at typical.
 
 The extracted slice also costs run time. The offset bench took 2.5 minutes for
 three samples on the extracted slice against 1.5 to 1.6 minutes on the
-schematic (above). If the 16 slices of the converter benches slowed the ramp by
-the same factor, the two-pass ramp would take 80 to 90 minutes a segment, and CI
-would pass its 120-minute limit. The output strap estimates in
-``cells/flash.spice`` and ``tb/offset.sp`` go when the extracted slice stands
-in, since its netlist carries the wiring itself. The operating-point probes of
-the ramp bench name nets inside the slice (``xslice0.xpre0.taila``), which the
-flat extracted netlist renames (``xpre0_taila``), so they change at the same time.
+schematic (above), and at that factor the two-pass ramp would have taken 80 to 90
+minutes a segment. With the fingers merged, the offset bench takes the
+schematic's time, and the two-pass ramp at typical took 56 minutes against 43 on
+the schematic, with six to nine other runs sharing the machine.
 
 Preamp scaled by 1.5
 ~~~~~~~~~~~~~~~~~~~~
@@ -1696,9 +1694,13 @@ First runs, one bench at one corner each (extracted slice, fingers merged):
    * - ``step`` at slow
      - 3 LSB after the up step (schematic 1 LSB), missed
      - 12.2 min
+   * - ``ramp`` at typical, segment 1, two passes
+     - error 1 LSB (schematic 0), no missing code or reversal, no shift, 9.28 mW (schematic 8.73)
+     - 56 min
 
-The offset bench runs as fast on the merged extraction as on the schematic. The
-step row is missed at slow, at the up step (106.05 ns). The conversion after it
+These runs predate the converter decks' 1 Tohm shunt (see below), and the offset
+bench had its own. The offset bench runs as fast on the merged extraction as on
+the schematic. The step row is missed at slow, at the up step (106.05 ns). The conversion after it
 reads 60 where the settled code is 63, so the top three points have not crossed.
 
 Step settling at slow on the drawn slice
@@ -1732,8 +1734,38 @@ and the sb edge at slow to 95.9 ps. The latch offset bench, run at slow for all
 three common modes, gave σ 2.77, 3.15 and 3.63 mV at 0.6, 0.85 and 1.07 V (the
 last two rows are judged at typical and fast, which were not run). Its latch decision at slow fell from 2.71 to 2.35 ns. Neither
 width meets the row, and the down step gets worse as the up step gets better, so
-the switch alone is not the cause. Neither was kept. The row stays pending with
-the 1 µm switch's 3 LSB.
+the switch alone is not the cause. Neither was kept.
+
+We then saved the top slice's preamp outputs and latch gates in the same step
+run at slow (a scratch copy of ``tb/step.sp`` with more saved nodes, extracted
+slice, 1 µm switches). Before the up step preamp 31 sits at -662 mV with n31 at
+1.07 V, close to vdda. After it, n31 falls at only 0.05 to 0.06 V/ns and p31 stays
+near 0.57 V, so the output difference is still -8.6 mV at the sampling edge of
+the conversion after the step, against +24 mV settled. The latch gates trail the
+outputs by another 70 to 90 mV through the track phase, and D_30, I_30 and D_31
+all decide low. One period later every top gate is on the right side.
+
+* The high output is pulled down only by what its pair's current exceeds the
+  bleed's 70 µA. Near a preamp's own threshold that is about 10 µA, and the
+  cross-coupled device driven by the low output pushes it back up.
+* That slew scales with the output capacitance, so the drawn wiring slows it by
+  about the ratio of the loads, which is why the schematic met the row and the
+  drawn slice misses it. The small-signal time constant (2.56 ns at slow) does
+  not show it.
+
+The fix this points at is on the preamp, not the switch: a reset of each preamp's
+outputs during the hold phase, so that every track phase starts from zero
+difference, or a clamp that keeps the outputs off the rail.
+
+As a third attempt we put that reset on the same scratch copy: a transmission
+gate across each preamp's outputs (NMOS 2 µm on l, PMOS 4 µm in two fingers on
+lb, both 0.13 µm), closed while the latches regenerate and open for track. The
+gates were placed in ``cells/flash.spice``, outside the drawn slice. The step
+bench at slow then read 1 LSB, which meets the row. The reset was not kept. It
+is not drawn, and the offset, ramp, model and latch rows, which the reset's
+charge injection and the shorter effective settling bear on, were not run
+with it. Drawing it into the slice and rerunning those rows is the next step, and
+the row stays pending with the present 3 LSB until then.
 
 The 2 µm copy's first step run stopped with "timestep too small" in its operating
 point. Dynamic and true gmin stepping had met a singular matrix at an input
@@ -2236,3 +2268,95 @@ with a missing folder. The script now takes either name and fails when it finds
 none or both, with a test for each. This change came after the sign-off run and
 was checked with pytest alone. The three plots of ``doc/datasheet.rst`` were then
 made from that run's folder.
+
+Sign-off run with the drawn slice
+---------------------------------
+
+``.ci/run`` ran once on a clean clone of commit 607d7d3 in ``/tmp/ci`` with an
+empty HOME and nothing beside the clone, with the drawn slice (fingers merged)
+in every converter bench. It exited with status 2 after 5,340 s (89 minutes).
+pytest passed 209 cases, and ``signoff/slice.toml`` ended ``SIGNOFF OPEN`` on its
+pending time constant row. ``signoff/lahflash6.toml`` ended ``SIGNOFF FAIL``:
+its spec check passed 30 of 33 items, and the one failure outside
+``signoff/pending`` was ``model_equal_codes`` at 88.06 % in both segments against
+95 %. The three planted faults of that configuration and the slice's layout fault
+were all caught. Nothing beside the clone meant the lock check printed N/A.
+
+The agreement rows compare each conversion of the transistor ramp with the
+model's. Of the 67 levels in each segment, 8 differ, each by 1 LSB and each in
+the same way. The transistor ramp reads one code low at levels a quarter LSB
+above the first direct point of a slice (codes 1, 5, 9 and so on up to 61), and
+the model reads the ideal code there. In the same run the offset bench gave that
+point a mean offset of +1.65, +0.95 and +2.88 mV at typical, slow and fast over
+30 samples, against -0.12 to 0.86 mV for the other two points at typical. A
+quarter LSB is 1.95 mV at the input, so a shift of that size on every slice's
+D_0 flips those levels. The model's latch trip points come from schematic
+latches, which carry no such shift. On the schematic slice the same rows read
+100 % (run a4c22ca). The source of the shift (the loading of n0, which has no
+interpolated latch of its own, or D_0's drawn gate wiring) has not been found, and
+the row stands in ``signoff/pending``. No run after this one has been made.
+
+Wall time of each run, one ngspice thread each, eight runs sharing the cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Typical
+     - Slow
+     - Fast
+   * - ramp, two passes, each segment
+     - 51.7, 52.2 min
+     - 57.0, 56.2 min
+     - 46.2, 46.2 min
+   * - ramp at 100 MS/s, one pass, each segment
+     - 28.7, 28.6 min
+     -
+     -
+   * - agreement, each segment
+     - 31.2, 31.3 min
+     -
+     -
+   * - step
+     - 10.2 min
+     - 11.0 min
+     - 8.5 min
+   * - offset, 30 samples summed
+     - 15.4 min
+     - 16.3 min
+     - 13.7 min
+   * - model, 3 samples summed
+     - 3.8 min
+     - 4.2 min
+     - 3.6 min
+   * - latch_offset, 30 samples summed
+     - 2.0 min
+     - 1.9 min
+     - 1.6 min
+   * - latch
+     - 2.4 min
+     - 2.6 min
+     - 2.5 min
+   * - clockgen, startup
+     - 0.8, 0.6 min
+     - 0.8, 0.6 min
+     - 0.8, 0.7 min
+   * - ladder, loop, preamp
+     - under a minute
+     - under a minute
+     - under a minute
+   * - logic, flow (once)
+     - 0.6 min, 2.5 min
+     -
+     -
+
+The ramp takes 10 to 20 % longer than on the schematic slice (43, 48 to 49 and
+39 to 40 minutes in "Sign-off run with the wider phase drivers", run a4c22ca), and the whole run is 6 minutes
+inside the 95-minute budget. The faults check took 7.6 minutes.
+
+Against the schematic run, the drawn slice moved these figures (typical, slow,
+fast): ramp error 1, 0, 1 LSB (0, 0, 0); step 1, 3, 1 LSB (0, 1, 0); power 9.28 mW
+(8.73); offset σ of D_0 1.71, 1.66, 1.78 mV (1.83, 1.74, 1.98), of I_0 1.06, 1.03,
+1.21 mV (1.22, 1.16, 1.30) and of D_1 1.49, 1.48, 1.56 mV (1.41, 1.40, 1.45); SNDR
+(model) worst 34.25, 34.57, 34.52 dB (34.57, 34.95, 34.70). The in-phase supply
+pass moved one code by 1 LSB at slow in segment 2, as before.

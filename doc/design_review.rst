@@ -7,8 +7,9 @@ simulated. Each finding below changed the plan, and each has the bench or run th
 shows whether the design holds. A second reading of the plan added S1 and S2. The
 first transistor cut was then read as netlists and rerun one bench a corner, which
 added F1 to F5 and V1 to V5, and bringing up the new latch added L1 and L2.
-Drawing the slice added D1 and D2, the planted fault on the SNDR row added
-M1, and the crossing runs added C1.
+Drawing the slice added D1 and D2, and standing it in the converter benches
+added D3 to D5. The planted fault on the SNDR row added M1, and the crossing
+runs added C1.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +207,10 @@ M1, and the crossing runs added C1.
        and the preamp's time constant on the extracted slice is 3.05 ns against
        2.5 ns.
      - serious
-     - Not fixed. The drawn slice does not yet stand in the converter benches.
+     - Not fixed. The drawn slice stands in every converter bench, where the
+       rows it bears on are met except step settling at slow (D4). A fourth
+       attempt, every preamp width 1.5 times, gave 2.75 ns, since the wider
+       preamp rows lengthened the output tracks to 41 to 52 fF.
        The preamp needs about a third more gain-bandwidth. An estimate from the
        second cut's figures puts tail current alone at 1.7 times the present,
        about 13 mW for the converter against 12 mW, so the wiring must come down
@@ -221,8 +225,39 @@ M1, and the crossing runs added C1.
      - Each latch is drawn as a mirror pair about its tail, with every phase
        strap equally far from gp and gn. The extracted means then sit within
        about 1.1 mV of the schematic's in three samples.
-     - offset bench on the extracted slice, three samples at typical, recorded
-       in doc/design_notes.rst; not yet a CI run
+     - offset bench on the extracted slice, 30 samples at every corner in CI
+   * - D3
+     - The extraction lists each PCell finger as a device, 232 against the
+       schematic's 99, and a converter bench's time goes into device
+       evaluation. At the offset bench's ratio the two-pass ramp would have run
+       80 to 90 minutes a segment.
+     - serious
+     - layout/merge_fingers.py merges parallel fingers into one device of total
+       width with ng fingers and summed junctions, and keeps every capacitor. The
+       slice's extracted key points at its output.
+     - tests/test_merge_fingers.py; the ramp and offset run times in CI,
+       recorded in doc/design_notes.rst
+   * - D4
+     - On the drawn slice the step row reads 3 LSB at slow, where the schematic
+       read 1 LSB. The conversion after the up step misses the top three points.
+     - serious
+     - Not fixed. PMOS track switches of 1.5 and 2 µm gave 2 LSB each. The
+       cause is the high preamp output, which slews back from near vdda at about
+       10 µA against the bleed. A reset across each preamp's outputs in the hold
+       phase met 1 LSB in a trial outside the slice; it is to be drawn into the
+       slice and the other rows rerun with it.
+     - step bench on the extracted slice at every corner in CI, listed in
+       signoff/pending
+   * - D5
+     - With the drawn slice the transistor ramp reads one code low a quarter
+       LSB above every slice's first direct point, and the model does not, so
+       the model and transistor codes agree at 88 % against 95 %.
+     - serious
+     - Not fixed. That point's mean offset in the offset bench is +1.65 mV at
+       typical on the drawn slice, and the model's trip points come from
+       schematic latches. The source of the shift is not yet found.
+     - agreement bench in CI (88.06 % in both segments, run 607d7d3), listed in
+       signoff/pending
    * - M1
      - A preamp tail device at half its length does not move the SNDR row. The
        two tails feed pairs whose outputs are summed, so the stronger tail moves

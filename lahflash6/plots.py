@@ -215,7 +215,7 @@ def draw_ramp(path, label, corner, level, code):
     top.plot(level, code, ".", ms=3, color="C0", label="transistor ramp, quiet pass")
     top.set(xlabel="input level (pin LSB)", ylabel="code", xlim=(-34, 34), ylim=(-2, 65))
     top.legend(loc="upper left", fontsize=8)
-    top.set_title(f"{corner}: schematic, transistor ramp", fontsize=10)
+    top.set_title(f"{corner}: transistor ramp", fontsize=10)
     middle.step(np.arange(1, POINTS), dnl, where="mid", color="C1")
     middle.set(ylabel="DNL (LSB)", xlim=(0, POINTS))
     middle.set_title("DNL of code k and INL of transition k, resolution 0.5 LSB", fontsize=9)
@@ -264,8 +264,8 @@ def draw_offsets(path, label, corner, offsets):
         axes.hist(offsets[point], bins=bins, histtype="step", lw=1.5,
                   label=f"{point.replace('_', ' ')}, σ = {sigma:.2f} mV")
     axes.set(xlabel="trip-point offset (mV)", ylabel="samples")
-    axes.set_title(f"Slice trip-point offsets at {corner}, {len(values) // len(PLOTTED_POINTS)} samples, "
-                   "schematic", fontsize=10)
+    axes.set_title(f"Slice trip-point offsets at {corner}, {len(values) // len(PLOTTED_POINTS)} samples",
+                   fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.02, 1, 1))

@@ -59,33 +59,34 @@ cross halfway between the two references.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, unless it is
-marked model or extracted, in the run `.ci/run` of 2026-12-23 on a clean clone at
-commit a4c22ca with an empty HOME and nothing beside the clone (`signoff run` on
-`signoff/lahflash6.toml` and `signoff/slice.toml`). Both configurations ended
-`SIGNOFF OPEN`, open only on rows of `signoff/pending`, and the run took 72 minutes on
-eight cores. With no `../shared` beside the clone the lock check had nothing to
-compare, and `signoff lock` in the working copy passed. The SNDR rows are the
-model's, with parameters from block simulations of the schematic at the same corner
-and sample. The drawn slice is checked alone (DRC clean, LVS matched, extracted), but
-its extraction does not yet stand in the converter benches, so the converter rows are
-all schematic. `doc/datasheet.rst` holds the same figures with its plots.
+Every figure below is from the run `.ci/run` of 2026-12-23 on a clean clone at
+commit 607d7d3 with an empty HOME and nothing beside the clone (`signoff run` on
+`signoff/lahflash6.toml` and `signoff/slice.toml`, 89 minutes on eight cores).
+Figures marked drawn slice come from the converter benches with the drawn slice's
+capacitance extraction in every slice and the other cells from their schematics.
+Schematic figures are block benches of the schematic cells, and the SNDR rows are
+the model's, with parameters from block simulations at the same corner and sample.
+`signoff/slice.toml` ended `SIGNOFF OPEN`. `signoff/lahflash6.toml` ended
+`SIGNOFF FAIL` on the model agreement row (88.06 % against 95 %), so that run was
+not green. The row was then added to `signoff/pending`, and no CI run has been
+made since. With no `../shared` beside the clone the lock check had nothing to
+compare. `doc/datasheet.rst` holds the same figures with its plots.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Ramp, largest error against the ideal quantiser | ≤ 1 LSB | 0 | 0 | 0 | ramp, both segments |
-| Ramp, missing codes | 0 | 0 | 0 | 0 | ramp, both segments |
-| Ramp, code reversals | 0 | 0 | 0 | 0 | ramp, both segments |
-| Ramp at 100 MS/s, missing codes (stretch) | 0 | 0 |  |  | ramp, fclk = 100 MHz, one pass |
-| Supply noise in phase, largest code move | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
-| Step, error of the second conversion | ≤ 1 LSB | 0 | 1 | 0 | step |
-| Analog power at 80 MS/s | ≤ 12 mW | 8.73 |  |  | ramp, quiet pass |
-| Offset σ, first direct point | ≤ 2 mV | 1.83 | 1.74 | 1.98 | offset, 30 samples |
-| Offset σ, interpolated point | ≤ 2 mV | 1.22 | 1.16 | 1.30 | offset, 30 samples |
-| Offset σ, second direct point | ≤ 2 mV | 1.41 | 1.40 | 1.45 | offset, 30 samples |
-| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.57 | 34.95 | 34.70 | model, 3 samples |
-| Model codes equal to the transistor ramp's | ≥ 95 % | 100.0 |  |  | agreement, both segments |
-| Largest model and transistor code difference | ≤ 1 LSB | 0 |  |  | agreement, both segments |
+| Ramp, largest error against the ideal quantiser (drawn slice) | ≤ 1 LSB | 1 | 0 | 1 | ramp, both segments |
+| Ramp, missing codes (drawn slice) | 0 | 0 | 0 | 0 | ramp, both segments |
+| Ramp, code reversals (drawn slice) | 0 | 0 | 0 | 0 | ramp, both segments |
+| Ramp at 100 MS/s, missing codes (stretch, drawn slice) | 0 | 0 |  |  | ramp, fclk = 100 MHz, one pass |
+| Supply noise in phase, largest code move (drawn slice) | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
+| Step, error of the second conversion (drawn slice, pending) | ≤ 1 LSB | 1 | 3 | 1 | step |
+| Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 9.28 |  |  | ramp, quiet pass |
+| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.71 | 1.66 | 1.78 | offset, 30 samples |
+| Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 1.06 | 1.03 | 1.21 | offset, 30 samples |
+| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.49 | 1.48 | 1.56 | offset, 30 samples |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.25 | 34.57 | 34.52 | model, 3 samples |
+| Model codes equal to the transistor ramp's (drawn slice, pending) | ≥ 95 % | 88.06 |  |  | agreement, both segments |
+| Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 1 |  |  | agreement, both segments |
 | Bias loop phase margin | ≥ 60° | 69.9 | 77.1 | 66.9 | loop |
 | Bias loop start-up to 5 mV | ≤ 2000 ns | 642 | 529 | 773 | startup |
 | Preamp gain at mid-scale | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
@@ -107,7 +108,8 @@ The logic and flow rows are run once, since no process corner bears on them, and
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the same run. Run times of each bench, the crossing runs, the rail-alone
+caught in the same run. The rail-alone supply runs and the crossing runs were made
+on the schematic slice. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
 
@@ -150,7 +152,10 @@ in `doc/design_notes.rst`.
 
 `make gds` draws the slice into `build/gds/slice.gds`, which `signoff/slice.toml`
 checks in DRC and LVS and extracts, and `make picture` renders `doc/slice_layout.png`
-from it. `make logic-bench` runs the encoder's self-checking bench and reset test,
+from it. `make merged` extracts it with `signoff extract` and merges each device's
+parallel fingers (`layout/merge_fingers.py`) into `build/merged/slice.spice`, the
+netlist that every converter bench of `signoff/lahflash6.toml` simulates for each
+slice. `make logic-bench` runs the encoder's self-checking bench and reset test,
 `make encoder-flow` takes the encoder through the kit's OpenROAD flow, and
 `make encoder-image` renders `doc/encoder_routed.png`. The GDS and the flow's
 results stay in `build/`. After a sign-off run, `make plots` draws the ramp transfer,
