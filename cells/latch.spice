@@ -5,7 +5,7 @@
 * 1.07 V at fast. At 0.6 V and 1.08 V the NMOS has under 0.5 V of drive, so the
 * PMOS carries the track phase there and is the wider one.
 xsn_p inp s gp vssa sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small, to keep kickback and injection low
-xsp_p inp sb gp vdda sg13_lv_pmos w=1u l=0.13u ng=1   ; gates follow a full-scale step within one track phase at slow
+xsp_p inp sb gp vdda sg13_lv_pmos w=1u l=0.13u ng=1   ; gates follow a full-scale step in one track phase at slow on the schematic
 xsn_n inn s gn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsp_n inn sb gn vdda sg13_lv_pmos w=1u l=0.13u ng=1
 

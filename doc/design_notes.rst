@@ -1602,7 +1602,7 @@ Preamp scaled by 1.5
 ~~~~~~~~~~~~~~~~~~~~
 
 As a fourth attempt on the slice's time constant we scaled every preamp width by
-1.5 on a copy of the tree, with every length and finger width kept. The tails
+1.5 on a copy of commit 314e38d, with every length and finger width kept. The tails
 then carry 120 µA each, since their gates sit on the shared bias lines. The input
 pairs took six fingers a device, and a plain ABBA row of three drain strips a
 device has no common centroid, so a dummy pair was added in the middle (A B B,
@@ -1674,7 +1674,19 @@ estimate stays.
   holds no preamp subcircuit. LVS holds the drawn devices equal to it, and a DC
   sweep sees no capacitance.
 
-First runs, one bench at one corner each (extracted slice, fingers merged):
+Failures met on the way:
+
+* The model bench stopped at once with "unknown subckt" for the preamp, and then
+  for the latch. The flat extraction defines neither, and the bench's cell list
+  did not name the latch. The DC sweep now reads ``cells/preamp.spice`` where the
+  netlist holds no preamp (``flat_slice`` and ``preamp_source`` in
+  ``lahflash6/model.py``, with tests), and the bench lists the latch cell.
+* The model's noise run probed ``xd.gp``, a node of the schematic hierarchy. The
+  flat extraction names it ``xd1_gp`` inside the slice, and ``latch_gate`` picks
+  the name that the netlist uses.
+
+First runs, one bench at one corner each (``signoff sim`` on the working tree
+committed as dfff99a, extracted slice, fingers merged):
 
 .. list-table::
    :header-rows: 1
@@ -1709,8 +1721,8 @@ Step settling at slow on the drawn slice
 On the schematic the PMOS track switches had been widened from 0.5 to 1 µm to meet
 this row at slow (see "Step recovery and the track switches"). The drawn latch
 gates carry another 9 to 11 fF of wiring each, so we tried wider PMOS switches
-again, each on a copy of the tree with the slice redrawn, DRC clean and LVS
-matched (``signoff sim ... step --corner slow_1p08V_m40C``, extracted slice):
+again, each on a copy of commit dfff99a with the slice redrawn, DRC clean and
+LVS matched (``signoff sim ... step --corner slow_1p08V_m40C``, extracted slice):
 
 .. list-table::
    :header-rows: 1

@@ -408,12 +408,18 @@ SWEEP_CASES = ("nominal", "vdda", "vssa")
 PREAMP_CELL = Path(__file__).resolve().parents[1] / "cells" / "preamp.spice"
 
 
+def flat_slice(netlist):
+    """True where the netlist holds the drawn slice's flat extraction. The schematic
+    slice is built of preamp subcircuits, and the extraction defines none."""
+    text = Path(netlist).read_text(errors="replace")
+    return not re.search(r"^\s*\.subckt\s+preamp\b", text, re.I | re.M)
+
+
 def preamp_source(netlist):
-    """The preamp subcircuit for the DC sweep. Where the drawn slice stands in, the
-    netlist holds its flat extraction and no preamp of its own, so the schematic
-    preamp is read from cells/. LVS holds the drawn devices equal to it, and a DC
-    sweep sees no capacitance."""
-    if re.search(r"^\s*\.subckt\s+preamp\b", Path(netlist).read_text(errors="replace"), re.I | re.M):
+    """The preamp subcircuit for the DC sweep. The drawn slice's flat extraction
+    holds no preamp of its own, so the schematic preamp is read from cells/. LVS
+    holds the drawn devices equal to it, and a DC sweep sees no capacitance."""
+    if not flat_slice(netlist):
         return []
     if not PREAMP_CELL.is_file():
         raise RecordError(f"{PREAMP_CELL}: no such file")
@@ -715,8 +721,7 @@ def noise_circuit():
 def latch_gate(netlist, slice_name, latch, node):
     """Name of a latch's inner node inside slice instance slice_name: a flat
     extraction renames x/n to x_n, while the schematic keeps the hierarchy."""
-    text = Path(netlist).read_text(errors="replace")
-    if re.search(rf"\b{latch}_{node}\b", text):
+    if flat_slice(netlist):
         return f"{slice_name}.{latch}_{node}"
     return f"{slice_name}.{latch}.{node}"
 

@@ -422,3 +422,38 @@ def test_deck_without_end_mark_fails(blocks):
 def test_missing_header_fails(tmp_path):
     with pytest.raises(RecordError, match="no such file"):
         model.Blocks(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2)
+
+
+# SCHEMATIC OR DRAWN SLICE
+SCHEMATIC_NETLIST = """.subckt preamp vinp vinn vrp vrn outp outn vbn vbp vdda vssa
+.ends preamp
+.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
+xpre0 vinp vinn rp0 rn0 p0 n0 vbn vbp vdda vssa preamp
+.ends slice
+"""
+FLAT_NETLIST = """.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
+X20 xd1_t1 xd1_gp xd1_fa vssa sg13_lv_nmos w=6u l=0.8u ng=2
+.ends slice
+"""
+
+
+def test_a_schematic_slice_keeps_its_hierarchy_and_its_own_preamp(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_NETLIST)
+    assert not model.flat_slice(netlist)
+    assert model.preamp_source(netlist) == []
+    assert model.latch_gate(netlist, "xs", "xd1", "gp") == "xs.xd1.gp"
+
+
+def test_a_flat_extraction_reads_the_schematic_preamp_and_flat_names(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_NETLIST)
+    assert model.flat_slice(netlist)
+    assert model.preamp_source(netlist) == [f".include {model.PREAMP_CELL}"]
+    assert model.PREAMP_CELL.is_file()
+    assert model.latch_gate(netlist, "xs", "xd1", "gn") == "xs.xd1_gn"
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        model.flat_slice(tmp_path / "none.spice")
