@@ -38,9 +38,16 @@ SLICE_GDS := $(BUILD)/gds/slice.gds
 
 gds: $(SLICE_GDS)
 
-$(SLICE_GDS): layout/slice.py cells/slice.spice cells/latch.spice
+$(SLICE_GDS): layout/slice.py cells/slice.spice cells/preamp.spice cells/latch.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/slice.py -rd out=$@
+
+# Capacitance of each mirrored net pair of the latches and preamps, from a fresh extraction
+.PHONY: balance
+
+balance: $(SLICE_GDS)
+	signoff extract signoff/slice.toml slice
+	python3 layout/balance.py $(BUILD)/extracted/slice.spice
 
 # The converter benches simulate the drawn slice: signoff's extraction with the
 # parallel fingers of each device merged and every capacitor kept.

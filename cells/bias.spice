@@ -15,8 +15,8 @@ xta rtaila vbn vssa vssa sg13_lv_nmos w=16u l=2u ng=2   ; quarter of a preamp ta
 xtb rtailb vbn vssa vssa sg13_lv_nmos w=16u l=2u ng=2
 xdp replica replica vdda vdda sg13_lv_pmos w=2.5u l=0.3u ng=1   ; quarter of a preamp diode load
 xdn replica replica vdda vdda sg13_lv_pmos w=2.5u l=0.3u ng=1
-xcp replica replica vdda vdda sg13_lv_pmos w=2.1u l=0.3u ng=1
-xcn replica replica vdda vdda sg13_lv_pmos w=2.1u l=0.3u ng=1
+xcp replica replica vdda vdda sg13_lv_pmos w=2u l=0.3u ng=1   ; quarter of the 8 um cross-coupled load
+xcn replica replica vdda vdda sg13_lv_pmos w=2u l=0.3u ng=1
 xbp replica vbp vdda vdda sg13_lv_pmos w=9u l=1u ng=1   ; quarter of a preamp bleed
 xbn replica vbp vdda vdda sg13_lv_pmos w=9u l=1u ng=1
 
@@ -25,7 +25,7 @@ xbn replica vbp vdda vdda sg13_lv_pmos w=9u l=1u ng=1
 * target is set low because the replica tails, at vrefl, run about 6% below
 * the tails of a mid-scale preamp, and the preamp loads take that difference.
 xrd target target vdda vdda sg13_lv_pmos w=60u l=0.3u ng=24   ; six diode loads in parallel
-xrc target target vdda vdda sg13_lv_pmos w=50.4u l=0.3u ng=24
+xrc target target vdda vdda sg13_lv_pmos w=48u l=0.3u ng=24
 xrs target vbn vssa vssa sg13_lv_nmos w=16u l=2u ng=2   ; 20 uA from the tail mirror
 
 * OPAMP FIRST STAGE

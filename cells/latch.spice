@@ -14,7 +14,7 @@ xsp_n inn sb gn vdda sg13_lv_pmos w=1u l=0.13u ng=1
 * inversion charge it held in track. The trickle keeps the pair just inside weak
 * inversion there. Without it the gates follow the source down when l fires and
 * the first stage starves at 0.6 V common mode.
-xtail1 t1 l vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1   ; fires on l
+xtail1 t1 l vssa vssa sg13_lv_nmos w=1u l=0.13u ng=2   ; fires on l; drawn as two mirrored fingers either side of the trickle
 xtrickle t1 vdda vssa vssa sg13_lv_nmos w=0.15u l=4u ng=1   ; 3 to 6 uA, 21 fF of input load at typical
 xin_p fa gp t1 vssa sg13_lv_nmos w=6u l=0.8u ng=2   ; 4.8 um2, 2.5 mV of pair offset; long against dL
 xin_n fb gn t1 vssa sg13_lv_nmos w=6u l=0.8u ng=2

@@ -13,7 +13,7 @@ xtb tailb vbn vssa vssa sg13_lv_nmos w=64u l=2u ng=8
 * LOADS
 xdp outp outp vdda vdda sg13_lv_pmos w=10u l=0.3u ng=4   ; weak inversion, sets output CM
 xdn outn outn vdda vdda sg13_lv_pmos w=10u l=0.3u ng=4
-xcp outp outn vdda vdda sg13_lv_pmos w=8u l=0.3u ng=4  ; cancels most of the diode conductance; 8 um holds tau with real latch loads
+xcp outp outn vdda vdda sg13_lv_pmos w=8u l=0.3u ng=4  ; cancels most of the diode conductance, for gain at low load current
 xcn outn outp vdda vdda sg13_lv_pmos w=8u l=0.3u ng=4
 
 * BLEEDS

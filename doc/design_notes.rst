@@ -2372,3 +2372,240 @@ fast): ramp error 1, 0, 1 LSB (0, 0, 0); step 1, 3, 1 LSB (0, 1, 0); power 9.28 
 1.21 mV (1.22, 1.16, 1.30) and of D_1 1.49, 1.48, 1.56 mV (1.41, 1.40, 1.45); SNDR
 (model) worst 34.25, 34.57, 34.52 dB (34.57, 34.95, 34.70). The in-phase supply
 pass moved one code by 1 LSB at slow in segment 2, as before.
+
+
+Preamp reset and the input kick
+-------------------------------
+
+We drew the hold-phase reset into the slice: a transmission gate across each
+preamp's outputs (NMOS 2 x 1 µm on r, PMOS 2 x 2 µm on rb, all 0.13 µm, each
+half split in two devices with drain and source swapped), with r rising after
+the latches decide and falling at the start of track. The first cut of the reset
+phase in ``cells/clockgen.spice`` was an rppd and MIM delay after l. The extracted
+slice's time constant rose from 3.05 to 3.30 ns at typical with the reset's
+wiring (``signoff run signoff/slice.toml``).
+
+The step bench at slow (``signoff sim signoff/lahflash6.toml step --corner
+slow_1p08V_m40C``, extracted slice with the reset) read 2 LSB, 1 after the up step
+and 2 after the down step, where the drawn slice without the reset read 3. The
+codes showed a worse fault: the settled top level read 62 where 63 is right.
+
+We then ran scratch copies of that deck at slow with the down step alone and the
+input line, preamp outputs, phases and thermometer outputs saved, in three
+versions: the reset as drawn, the reset held open, and a 1.5 ns reset pulse that
+ends 1.3 ns before track (bench sources on r and rb, for this run only). With the
+input held at the top of the range before the step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset
+     - Input at slice 0 against the source, at the sampling edge
+     - Largest excursion in the period
+   * - held open
+     - +0.008 LSB
+     - 0.26 LSB
+   * - as drawn, r at 5.0 ns after l for 0.9 ns
+     - -0.60 LSB
+     - 7.2 LSB
+   * - 1.5 ns pulse, ending 1.3 ns before track
+     - -0.39 LSB
+     - 7.2 LSB
+
+* Cause: near either end of the range every preamp but one is clipped, and the
+  input device that carries the tail current has its drain on the low output,
+  close to triode at slow, where its gate-drain capacitance is large. The reset
+  lifts that output, and the opposite input device is off, so each of the 31
+  clipped preamps kicks the input line the same way. The kick is about 7 LSB and
+  decays with the input pole, about 2.6 ns at slow from 200 ohm into the array's
+  gates, so 0.4 to 0.6 LSB is left at the next sampling edge. The residual
+  follows the number of preamps on each side of the input, so it bends the
+  transfer near both ends, and the ramp's top level would read one code low.
+* Not fixed. Any switch that moves the clipped outputs during the period kicks
+  the input the same way, and a kick must fall below about 0.1 LSB at the
+  sampling edge, which needs it some ten times smaller. We took the reset out of
+  the preamp, the slice and the clock generator. A clamp that holds the outputs
+  off the rails, so that the input devices stay saturated and the high output
+  has little to slew back, is the next attempt. The step row stays listed with
+  the drawn slice's figure.
+
+
+Latch decision, fourth attempt
+------------------------------
+
+The one attempt still named for the latch decision row was an earlier release
+with a larger second stage. We made it on a private copy of the tree (schematic
+latch, ``signoff sim ... latch`` and ``latch_offset`` with 30 samples at each
+corner and its own common mode), tuning sizes around that one idea:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Decision at slow, 0.6 V
+     - Sigma at fast, 1.07 V
+   * - as built
+     - 2.71 ns
+     - 3.41 mV
+   * - release devices 1/0.45 µm, second stage as built
+     - 1.56 ns
+     - 10.6 mV
+   * - release 2/0.3 µm, cross PMOS 10/0.25 µm, tail2 8 µm
+     - 1.19 ns
+     - 11.7 mV
+   * - release 3/0.75 µm
+     - 2.38 ns
+     - 5.8 mV
+   * - tail2 8 µm alone
+     - 2.57 ns (lb edge 122 ps at slow)
+     - met
+   * - best kept: cross PMOS 6/0.4 µm, release 5/0.4 µm
+     - 2.54 ns
+     - 3.49 mV (3.56 mV with seed 2)
+
+* Cause: at slow the clock and the NOR latch take about 0.7 ns, and the first
+  stage at 0.6 V common mode builds only about 2.5 mV of difference, 1.2 to 1.4 ns
+  after sampling. The release devices are about 80 % of the load on fa and fb,
+  and their offset reaches the input through a first-stage gain of only 1.7 at
+  fast, so an earlier release must grow their area as one over the gain squared,
+  which costs more time than the shorter fall saves.
+* Not kept: 0.17 ns is not worth an offset row that holds by 0.01 mV. The row
+  stays listed with 2.71 ns, out of reach on this latch after four attempts.
+* The same runs drew other samples of the latch as built at fast: seeds 31 to 60
+  and 61 to 90 gave 4.14 and 4.03 mV, about 3.8 mV over 120 samples. The
+  latch_offset_fast row (3.41 mV) passes on its own fixed draw, and the latch's
+  true sigma at 1.07 V is above 3.5 mV. Its share at the converter input is what
+  the three offset rows judge, and those hold, but the latch row itself has no
+  margin.
+
+
+Mirrored slice
+--------------
+
+The earlier drawn slice put D_0 of every slice 2.06 mV high with no mismatch,
+so the ramp showed a 0.5 LSB DNL step every fourth code. Its floating latch
+gates were unequal: gn carried 1.08 fF more than gp, mostly to vssa beside the
+guard ring, and the couplings of gp, gn, op and on to the first-stage tail node
+t1 differed by up to 0.56 fF. The trickle device sat alone on one side of t1.
+
+* Each latch is now drawn as a mirror image about its own axis. The first-stage
+  tail is two mirrored fingers either side of the trickle, which sits on the
+  axis (``xtail1`` has ``ng=2`` in ``cells/latch.spice``, same width and length).
+  The op/on and out/outb tracks cross the axis once, and only a short piece of
+  each leaves the shared slot.
+* An NMOS edge dummy at each end of the latch row, all terminals on vssa, gives
+  D_0 and D_1 the surroundings of I_0. The PMOS row has no dummies: its latches
+  stand about 9 µm apart, and its ring stands 3 µm off instead.
+* Tails, diodes, cross-coupled loads and bleeds are drawn in ABBA order. The
+  preamp groups take their sizes from ``cells/preamp.spice``.
+* ``make balance`` (``layout/balance.py``) prints each mirrored pair from the
+  extraction. Every latch pair is within 0.19 fF in total and 0.02 fF to t1. The
+  preamp output pairs are not: p0 carries 3.1 fF more than n0 and 1.3 fF more than
+  n1, because p0 feeds I_0 inside the slice while n0 feeds its bridge latch
+  outside. Twisting each preamp's p and n about its axis made each output 2.5 fF
+  heavier and was dropped.
+
+The offset bench now holds two extracted slices with the bridge latch I_1 between
+them, and prints the mismatch-free trip point of every point
+(``signoff sim signoff/lahflash6.toml offset --samples 0``, extracted slice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D_0
+     - I_0
+     - D_1
+     - I_1 (bridge)
+   * - typical
+     - +0.19 mV
+     - -0.06 mV
+     - -0.19 mV
+     - -0.06 mV
+   * - slow
+     - +0.06 mV
+     - +0.06 mV
+     - -0.06 mV
+     - +0.06 mV
+   * - fast
+     - +0.31 mV
+     - -0.19 mV
+     - -0.31 mV
+     - -0.06 mV
+
+With the same bench the schematic slice reads within 0.06 mV at fast, so the
+±0.25 mV left on D_0 and D_1 at fast comes from the unequal output loads above.
+The bisection resolves 0.125 mV. The earlier slice, rerun in this bench at
+typical, read +1.81, -0.06, +0.19 and +0.06 mV.
+
+Straps for the array
+--------------------
+
+Sixteen slices of 118.8 µm make a 1.90 mm array. Every strap through the slice
+now runs full width at the same height on both edges, on an upper metal sized in
+``layout/slice.py`` with its hand figure (sheet resistances from the kit's
+extraction tech file):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Drawn
+     - Per slice
+     - Over the array
+   * - vssa, vdda
+     - TopMetal2, 24.6 and 19.7 µm in two bands
+     - 0.053 and 0.066 ohm
+     - 0.8 and 1.0 mV drop at mid-array for 7.7 mA fed from both ends
+   * - vinp, vinn
+     - TopMetal1, 4 µm, under the vssa band
+     - 0.53 ohm
+     - about 12 ps of input delay spread, fed at the centre
+   * - s, sb, lb
+     - Metal4, 3 µm
+     - 3.5 ohm
+     - 28 ohm a half-array
+   * - l
+     - Metal4, 3.5 µm
+     - 3.0 ohm
+     - 24 ohm a half-array
+   * - vbn, vbp
+     - Metal5, 2 µm
+     - 5.2 ohm
+     - kicks settle in 0.8 and 0.2 ns
+   * - taps
+     - Metal3, local
+     - 3.3 ohm
+     - against about 200 ohm of ladder
+
+``cells/flash.spice`` joins the sixteen slices through these resistances, one
+section a slice, fed at the centre for the inputs, phases and bias lines and from
+both ends for the rails. The capacitance of each section is the slice's own
+extraction. The thermometer outputs carry 21.6 fF each (200 µm of Metal2 to the
+encoder and a D input). The lumped wire estimates of the inputs and phases are
+gone.
+
+Clock drivers on the drawn line
+-------------------------------
+
+The clock bench now drives the drawn Metal4 line, sixteen sections of one slice
+each with the extracted phase wiring: s 71.6, sb 72.1, l 151.4 and lb 86.0 fF a
+slice. l carries twice the others because it runs in two channels.
+
+* With the drivers sized for a 60 fF estimate, l rose in 147 ps at the far end
+  at slow (111 ps at typical). We doubled the l driver and its predriver and gate,
+  and widened s, sb and lb by a quarter, since sb and lb then rose in 101 ps.
+* The wider drivers' operating point at slow then failed in every stepping
+  method ("timestep too small" at the first time point). The bench now sets the
+  converter decks' 1 Tohm shunt on every node.
+* ``signoff sim ... clockgen``: slowest edge 75.9, 97.4 and 64.0 ps and skew 14.4,
+  14.3 and 14.3 ps at typical, slow and fast, clock driver power 1.58, 1.25 and
+  2.02 mW (0.41 mW at typical before, with 12.5 fF sections of 5.6 ohm).
+
+Preamp bench with the drawn wiring
+----------------------------------
+
+The preamp bench loaded each output with a 6 fF estimate and read 2.45 ns, while
+the extracted slice read 3.05 ns. Each output now carries 36 fF, preamp 1's
+wiring in the extraction, and the bench reads 2.96, 2.49 and 2.98 ns at typical,
+slow and fast (``signoff sim ... preamp``). The row is listed with the slice's.

@@ -9,7 +9,8 @@ first transistor cut was then read as netlists and rerun one bench a corner, whi
 added F1 to F5 and V1 to V5, and bringing up the new latch added L1 and L2.
 Drawing the slice added D1 and D2, and standing it in the converter benches
 added D3 to D5. The planted fault on the SNDR row added M1, and the crossing
-runs added C1.
+runs added C1. A review of the drawn slice and of the plan revised after it
+added G1 to G3, G7, G8 and H1 to H4, and the preamp reset added K1.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +280,92 @@ runs added C1.
        predrivers. The slowest edge at that crossing is 96.1 ps.
      - clockgen bench at the three corners in CI; make crossings at the five
        crossings, recorded in doc/design_notes.rst
+
+   * - G1
+     - With no mismatch the drawn slice put D_0 of every slice 2.06 mV high, more
+       than a quarter LSB, so every fourth code of the ramp showed 0.5 LSB of
+       DNL. Its floating latch gates were unequal by 1.08 fF beside the guard
+       ring, and their couplings to the tail node differed. The offset rows
+       judge sigma only and did not see it.
+     - serious
+     - Each latch drawn as a mirror image about its own axis, an NMOS edge dummy
+       at each end of the latch row, tails, loads and bleeds in ABBA order. Own
+       rows hold the mismatch-free trip point of D_0, I_0, D_1 and the bridge
+       latch within 0.5 mV at every corner. They read +0.31 mV at worst (D_0 at
+       fast).
+     - offset bench without mismatch at every corner (rows trip_*), ``make
+       balance`` (latch pairs within 0.19 fF), recorded in doc/design_notes.rst
+   * - G2
+     - At slow the clipped preamp output near vdda slews back at about 10 µA,
+       so the second conversion after a full-scale step misses by 3 LSB.
+     - serious
+     - Not fixed (see K1). The hold-phase reset of the plan brought the step to
+       2 LSB but kicks the input, and was taken out.
+     - step bench on the extracted slice at every corner in CI, listed in
+       signoff/pending
+   * - G3
+     - Every strap through the slice was 200 nm of Metal3, about 770 ohm over
+       the array, and the top and the clock bench modelled the lines between
+       slices without resistance.
+     - serious
+     - Rails on TopMetal2, inputs on TopMetal1, phases on Metal4 and bias lines
+       on Metal5, each sized in layout/slice.py with its hand figure.
+       cells/flash.spice joins the slices through one section of strap
+       resistance a slice, and the clock bench drives the same line with the
+       extracted phase wiring. The phase drivers were widened for it.
+     - clock rows at every corner on the drawn line; every converter bench
+       through the strap sections; DRC of the slice
+   * - G7
+     - The bias replica was sized for 8.4 µm cross-coupled loads, and comments
+       in the latch and preamp no longer held on the drawn slice.
+     - minor
+     - Replica and reference load resized to the 8 µm loads; comments rewritten.
+     - loop and startup benches at every corner in CI
+   * - G8
+     - The preamp bench loaded each output with 6 fF and read 2.45 ns, while the
+       extracted slice read 3.05 ns.
+     - minor
+     - The preamp bench carries the drawn slice's 36 fF a side and reads 2.96 ns
+       at typical, in line with the slice's row. Both rows are listed.
+     - preamp bench and the slice configuration, listed in signoff/pending
+   * - H1
+     - The fifteen bridge latches are not drawn, and a 1 fF imbalance in one
+       would move its point by about 1 mV unseen.
+     - serious
+     - Kept open: the bridge latches stay schematic with equal input stubs in
+       cells/flash.spice. The offset bench takes two extracted slices, so the
+       bridge latch I_1 sits between drawn preamps (-0.06 mV at typical).
+     - offset bench rows trip_bridge and its sigma samples
+   * - H2
+     - With a reset, an interpolated point depends on the two preamps' time
+       constants, about 1.2 mV per unit of their relative difference, and the
+       offset bench compared a drawn preamp with a schematic one.
+     - serious
+     - The offset bench takes two extracted slices. With the reset taken out
+       (K1) the dependence goes, and both preamps of every interpolated latch
+       are drawn alike.
+     - offset bench at every corner
+   * - H3
+     - A reset closing while a latch still regenerates steps the neighbours'
+       outputs beside floating gates, and an NMOS switch alone cannot close at
+       fast.
+     - serious
+     - A transmission gate timed about 3 ns after l was built and met every
+       clock row, and was then taken out for K1.
+     - clock bench runs recorded in doc/design_notes.rst
+   * - H4
+     - One slice extracted alone never sees its neighbour, so the outer latches
+       sit beside the guard ring where the inner one sits beside a latch.
+     - serious
+     - Edge dummies inside the slice; every latch pair within 0.3 fF.
+     - ``make balance`` on the extraction, recorded in doc/design_notes.rst
+   * - K1
+     - The hold-phase reset lifts the low output of every clipped preamp, whose
+       input device is near triode at slow. Near either end of the range 31
+       preamps kick the input line the same way, about 7 LSB, and 0.4 to 0.6 LSB
+       is left at the next sampling edge. The settled top level read 62 for 63.
+     - serious
+     - The reset is taken out. A clamp that keeps the outputs off the rails, so
+       that the input devices stay saturated, is the next attempt on G2.
+     - scratch runs of the step deck at slow with the reset as drawn, held open
+       and as an early pulse, recorded in doc/design_notes.rst

@@ -598,6 +598,7 @@ def latch_offsets(blocks, common_modes):
     control = [
         ".control",
         "option noopiter",
+        "option rshunt=1e12",
         "save clk s sb " + " ".join(f"o{point}" for point in range(POINTS)),
         f"let low = vector({POINTS})*0 - {LATCH_BRACKET}",
         f"let high = vector({POINTS})*0 + {LATCH_BRACKET}",

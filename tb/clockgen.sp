@@ -5,6 +5,12 @@
 
 .param per=12.5n tfall0=2n vload=10m
 
+* OPERATING POINT
+* The non-overlap gates hold each phase with its opposite, and at slow the
+* operating point of the wide drivers failed in every stepping method. A 1 Tohm
+* shunt on every node keeps the matrix regular, as in the converter decks.
+.option rshunt=1e12
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vclk vdclk 0 {vdd}
@@ -15,47 +21,49 @@ rclock clksrc clk 50
 xclock clk s sb l lb vdclk 0 clockgen
 
 * CLOCK ROW
-* Wire estimate per phase: 2 x 500 um of 1 um Metal3 from the centre, 0.09 ohm/um and
-* 0.2 fF/um, in eight sections a side with four latches on each tap.
-.subckt row mid w1 w2 w3 w4 w5 w6 w7 w8 e1 e2 e3 e4 e5 e6 e7 e8 vssa
-rw1 mid w1 5.6
-cw1 w1 vssa 12.5f
-rw2 w1 w2 5.6
-cw2 w2 vssa 12.5f
-rw3 w2 w3 5.6
-cw3 w3 vssa 12.5f
-rw4 w3 w4 5.6
-cw4 w4 vssa 12.5f
-rw5 w4 w5 5.6
-cw5 w5 vssa 12.5f
-rw6 w5 w6 5.6
-cw6 w6 vssa 12.5f
-rw7 w6 w7 5.6
-cw7 w7 vssa 12.5f
-rw8 w7 w8 5.6
-cw8 w8 vssa 12.5f
-re1 mid e1 5.6
-ce1 e1 vssa 12.5f
-re2 e1 e2 5.6
-ce2 e2 vssa 12.5f
-re3 e2 e3 5.6
-ce3 e3 vssa 12.5f
-re4 e3 e4 5.6
-ce4 e4 vssa 12.5f
-re5 e4 e5 5.6
-ce5 e5 vssa 12.5f
-re6 e5 e6 5.6
-ce6 e6 vssa 12.5f
-re7 e6 e7 5.6
-ce7 e7 vssa 12.5f
-re8 e7 e8 5.6
-ce8 e8 vssa 12.5f
+* The phases run from the array centre on the slice's own Metal4 straps (3 um,
+* l 3.5 um). Each section is one slice of 118.8 um: its strap resistance at
+* 88 mohm/sq and the phase's wiring from the drawn slice's extraction, with four
+* latches on each tap. The first section from the centre is half a slice.
+.subckt row mid w1 w2 w3 w4 w5 w6 w7 w8 e1 e2 e3 e4 e5 e6 e7 e8 vssa rs=3.485 cs=72f
+rw1 mid w1 {rs/2}
+cw1 w1 vssa {cs}
+rw2 w1 w2 {rs}
+cw2 w2 vssa {cs}
+rw3 w2 w3 {rs}
+cw3 w3 vssa {cs}
+rw4 w3 w4 {rs}
+cw4 w4 vssa {cs}
+rw5 w4 w5 {rs}
+cw5 w5 vssa {cs}
+rw6 w5 w6 {rs}
+cw6 w6 vssa {cs}
+rw7 w6 w7 {rs}
+cw7 w7 vssa {cs}
+rw8 w7 w8 {rs}
+cw8 w8 vssa {cs}
+re1 mid e1 {rs/2}
+ce1 e1 vssa {cs}
+re2 e1 e2 {rs}
+ce2 e2 vssa {cs}
+re3 e2 e3 {rs}
+ce3 e3 vssa {cs}
+re4 e3 e4 {rs}
+ce4 e4 vssa {cs}
+re5 e4 e5 {rs}
+ce5 e5 vssa {cs}
+re6 e5 e6 {rs}
+ce6 e6 vssa {cs}
+re7 e6 e7 {rs}
+ce7 e7 vssa {cs}
+re8 e7 e8 {rs}
+ce8 e8 vssa {cs}
 .ends row
 
-xrow_s s s_w1 s_w2 s_w3 s_w4 s_w5 s_w6 s_w7 s_w8 s_e1 s_e2 s_e3 s_e4 s_e5 s_e6 s_e7 s_e8 0 row
-xrow_sb sb sb_w1 sb_w2 sb_w3 sb_w4 sb_w5 sb_w6 sb_w7 sb_w8 sb_e1 sb_e2 sb_e3 sb_e4 sb_e5 sb_e6 sb_e7 sb_e8 0 row
-xrow_l l l_w1 l_w2 l_w3 l_w4 l_w5 l_w6 l_w7 l_w8 l_e1 l_e2 l_e3 l_e4 l_e5 l_e6 l_e7 l_e8 0 row
-xrow_lb lb lb_w1 lb_w2 lb_w3 lb_w4 lb_w5 lb_w6 lb_w7 lb_w8 lb_e1 lb_e2 lb_e3 lb_e4 lb_e5 lb_e6 lb_e7 lb_e8 0 row
+xrow_s s s_w1 s_w2 s_w3 s_w4 s_w5 s_w6 s_w7 s_w8 s_e1 s_e2 s_e3 s_e4 s_e5 s_e6 s_e7 s_e8 0 row rs=3.485 cs=71.6f
+xrow_sb sb sb_w1 sb_w2 sb_w3 sb_w4 sb_w5 sb_w6 sb_w7 sb_w8 sb_e1 sb_e2 sb_e3 sb_e4 sb_e5 sb_e6 sb_e7 sb_e8 0 row rs=3.485 cs=72.1f
+xrow_l l l_w1 l_w2 l_w3 l_w4 l_w5 l_w6 l_w7 l_w8 l_e1 l_e2 l_e3 l_e4 l_e5 l_e6 l_e7 l_e8 0 row rs=2.987 cs=151.4f
+xrow_lb lb lb_w1 lb_w2 lb_w3 lb_w4 lb_w5 lb_w6 lb_w7 lb_w8 lb_e1 lb_e2 lb_e3 lb_e4 lb_e5 lb_e6 lb_e7 lb_e8 0 row rs=3.485 cs=86f
 
 * LATCH INPUTS
 * Alternating decisions, so the loads switch as they do in use.
@@ -180,7 +188,7 @@ xload62 ldp ldn s_e8 sb_e8 l_e8 lb_e8 ld62 ldb62 vdda 0 latch
 .meas tran skew_ps param='1e12*max(max(max(max(max(max(max(t_sf_e8-t_sf_e1,t_sbr_e8-t_sbr_e1),t_lr_e8-t_lr_e1),t_lbf_e8-t_lbf_e1),t_lf_e8-t_lf_e1),t_sr_e8-t_sr_e1),t_sbf_e8-t_sbf_e1),t_lbr_e8-t_lbr_e1)'
 
 * POWER
-* Two whole periods from the clock generator's own supply, wire estimates included.
+* Two whole periods from the clock generator's own supply, drawn wiring included.
 .meas tran clock_charge INTEG i(vclk) FROM={tfall0+per-1n} TO={tfall0+3*per-1n}
 .meas tran clock_power_mw param='-1e3*clock_charge*vdd/(2*per)'
 .meas tran switched_pf param='-1e12*clock_charge/(2*vdd)'

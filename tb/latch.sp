@@ -5,6 +5,12 @@
 
 .param per=12.5n tfall0=2n vdiff=1m vload=10m
 
+* OPERATING POINT
+* The clock driver's non-overlap gates hold each phase with its opposite, and at
+* slow its operating point can fail in every stepping method. A 1 Tohm shunt on
+* every node keeps the matrix regular, as in the converter decks.
+.option rshunt=1e12
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vdut vddut 0 {vdd}

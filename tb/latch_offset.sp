@@ -5,6 +5,12 @@
 .param cm=0.85 fclk=80e6
 .param tclk={1/fclk}
 
+* OPERATING POINT
+* The clock driver's non-overlap gates hold each phase with its opposite, and at
+* slow its operating point can fail in every stepping method. A 1 Tohm shunt on
+* every node keeps the matrix regular, as in the converter decks.
+.option rshunt=1e12
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vssa vssa 0 0

@@ -1,8 +1,9 @@
 * lahflash6 slice offsets by bisection on a held input
-* The bottom slice (preamps 0 and 1, points D_0, I_0, D_1) with the real ladder,
-* bias loop and clock driver, loaded by preamp 2 and the bridge latch I_1, which is
-* measured too. Each trial recomputes the operating point at a new held level and
-* fires one conversion. Offsets are against thresholds from the pin voltages.
+* The two bottom slices (preamps 0 to 3) with the real ladder, bias loop and clock
+* driver, and the bridge latch I_1 between them, so that every measured point sits
+* between drawn preamps. Points D_0, I_0, D_1 and I_1 are measured. Each trial
+* recomputes the operating point at a new held level and fires one conversion.
+* Offsets are against thresholds from the pin voltages.
 .include cells/ladder.spice
 .include cells/preamp.spice
 .include cells/latch.spice
@@ -37,31 +38,35 @@ binn srcn 0 v = 0.8 - v(vdiff)/2
 rinp srcp vinp 200
 rinn srcn vinn 200
 
-* SLICE AND ITS LOAD
+* LADDER, BIAS AND CLOCK
 xladder vrefh vrefl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vssa ladder
 xbias ibias vrefl vbn vbp vdda vssa bias
 xclock clk s sb l lb vdda vssa clockgen
-xslice vinp vinn t0 t31 t1 t30 vbn vbp s sb l lb p0 n0 p1 n1 direct_first interpolated direct_second
-+ vdda vssa slice
-xpre2 vinp vinn t2 t29 p2 n2 vbn vbp vdda vssa preamp
+
+* SLICES AND THE BRIDGE
+* As at the bottom of the array: n0 feeds D_0 alone, and p3 would feed the next
+* bridge, which bears on none of the measured points and is left out.
+xslice0 vinp vinn t0 t31 t1 t30 vbn vbp s sb l lb p0 n0 p1 n1 direct_first interpolated
++ direct_second vdda vssa slice
+xslice1 vinp vinn t2 t29 t3 t28 vbn vbp s sb l lb p2 n2 p3 n3 next_first next_interpolated
++ next_second vdda vssa slice
 xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
 
-* OUTPUT STRAP ESTIMATES
-* The slice is the drawn one and carries its own wiring. As in cells/flash.spice,
-* the bridge latch's two inputs keep a strap estimate, and preamp 2, a schematic
-* stand-in for the next slice's first preamp, has one on its other output.
+* BRIDGE STUBS
+* Equal on both inputs, as in cells/flash.spice.
 cw_p1 p1 vssa 6f
 cw_n2 n2 vssa 6f
-cw_p2 p2 vssa 6f
 
 * RS LATCH STATES
 * Held in each trial's operating point and released at its start. Left free,
 * the operating point often finds an RS pair at its metastable point, drawing
 * crowbar current from vdda, and the pairs fall over just as the sampling edge
 * comes. That moved the bridge point by up to 0.375 mV at fast.
-.ic v(direct_first)=0 v(xslice.d0b)={vdd} v(interpolated)=0 v(xslice.i0b)={vdd}
-+ v(direct_second)=0 v(xslice.d1b)={vdd} v(bridge)=0 v(bridge_b)={vdd}
+.ic v(direct_first)=0 v(xslice0.d0b)={vdd} v(interpolated)=0 v(xslice0.i0b)={vdd}
++ v(direct_second)=0 v(xslice0.d1b)={vdd} v(bridge)=0 v(bridge_b)={vdd}
++ v(next_first)=0 v(xslice1.d0b)={vdd} v(next_interpolated)=0 v(xslice1.i0b)={vdd}
++ v(next_second)=0 v(xslice1.d1b)={vdd}
 
 .save v(direct_first) v(interpolated) v(direct_second) v(bridge) v(vrefh) v(vrefl) v(vdda) v(vbn) v(vbp)
 

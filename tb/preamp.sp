@@ -33,8 +33,8 @@ rrn refmid rnmid 100
 xmid inp inn rpmid rnmid outp outn vbn vbp vdda vssa preamp
 xload_d outp outn track 0 0 track lload_d lloadb_d vdda vssa latch
 xload_i outp outn track 0 0 track lload_i lloadb_i vdda vssa latch
-clp outp 0 6f   ; output strap, estimate
-cln outn 0 6f   ; output strap, estimate
+clp outp 0 36f   ; drawn wiring, preamp 1 of the extracted slice
+cln outn 0 36f   ; drawn wiring, preamp 1 of the extracted slice
 
 * FULL-RANGE PREAMP
 * Pair A balanced at the top of the input range and pair B at the bottom.
@@ -49,8 +49,8 @@ rbr bot botref 100
 xedge topin botin topref botref edgep edgen vbn vbp vdda vssa preamp
 xload_edge_d edgep edgen track 0 0 track eload_d eloadb_d vdda vssa latch
 xload_edge_i edgep edgen track 0 0 track eload_i eloadb_i vdda vssa latch
-cep edgep 0 6f   ; output strap, estimate
-cen edgen 0 6f   ; output strap, estimate
+cep edgep 0 36f   ; drawn wiring, preamp 1 of the extracted slice
+cen edgen 0 36f   ; drawn wiring, preamp 1 of the extracted slice
 
 * THERMAL VOLTAGE
 bthermal thermal 0 v=8.617e-5*(temper+273.15)

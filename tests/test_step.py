@@ -21,6 +21,22 @@ def test_worst_step_in_both_orders(tmp_path, first, second):
     assert figures["worst_step_ns"] == pytest.approx(STEPS[0 if first > second else 1] * 1e9)
 
 
+@pytest.mark.parametrize("first, second", [(3, 0), (0, 3)])
+def test_each_step_by_label(tmp_path, first, second):
+    figures = step.measure(record_of(tmp_path, first, second), STEPS, labels=["up", "down"])
+    assert (figures["error_up_lsb"], figures["error_down_lsb"]) == (first, second)
+
+
+def test_labels_follow_their_steps(tmp_path):
+    figures = step.measure(record_of(tmp_path, 2, 0), STEPS[::-1], labels=["down", "up"])
+    assert (figures["error_up_lsb"], figures["error_down_lsb"]) == (2, 0)
+
+
+def test_label_count(tmp_path):
+    with pytest.raises(RecordError, match="labels"):
+        step.measure(record_of(tmp_path, 0, 0), STEPS, labels=["up"])
+
+
 def test_settled(tmp_path):
     assert step.measure(record_of(tmp_path, 0, 0), STEPS)["error_lsb"] == 0
 
@@ -37,6 +53,8 @@ def test_truncated(tmp_path):
 def test_cli(tmp_path, run_cli):
     record_of(tmp_path, 1, 0)
     times = ",".join(f"{time * 1e9:.4f}n" for time in STEPS)
-    result = run_cli("step", tmp_path / "step.txt", "--steps", times)
+    result = run_cli("step", tmp_path / "step.txt", "--steps", times, "--labels", "up,down")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[0] == "error_lsb = 1"
+    lines = result.stdout.splitlines()
+    assert lines[0] == "error_lsb = 1"
+    assert "error_up_lsb = 1" in lines and "error_down_lsb = 0" in lines

@@ -41,7 +41,7 @@ cross halfway between the two references.
 | slice | cells/slice.spice | preamps j and j+1 with latches D_j, I_j and D_(j+1) |
 | bias | cells/bias.spice | vbn mirror, quarter-size replica preamp at vrefl, reference load, Miller two-stage op-amp on vbp |
 | clockgen | cells/clockgen.spice | non-overlapping switch (s, sb) and latch (l, lb) phases |
-| flash | cells/flash.spice | the top: ladder, 16 slices, 15 bridge latches, bias and clockgen |
+| flash | cells/flash.spice | the top: ladder, 16 slices joined through the resistance of their straps, 15 bridge latches, bias and clockgen |
 | encoder | rtl/encoder.sv | reset synchroniser, thermometer register, ones count, code register |
 
 ## Ports
@@ -151,7 +151,8 @@ out, which `tb/crossings.toml` adds. Neither runs in CI, and their results are k
 in `doc/design_notes.rst`.
 
 `make gds` draws the slice into `build/gds/slice.gds`, which `signoff/slice.toml`
-checks in DRC and LVS and extracts, and `make picture` renders `doc/slice_layout.png`
+checks in DRC and LVS and extracts, `make balance` prints the capacitance of each
+mirrored net pair of its extraction, and `make picture` renders `doc/slice_layout.png`
 from it. `make merged` extracts it with `signoff extract` and merges each device's
 parallel fingers (`layout/merge_fingers.py`) into `build/merged/slice.spice`, the
 netlist that every converter bench of `signoff/lahflash6.toml` simulates for each
