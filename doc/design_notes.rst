@@ -2609,3 +2609,10 @@ The preamp bench loaded each output with a 6 fF estimate and read 2.45 ns, while
 the extracted slice read 3.05 ns. Each output now carries 36 fF, preamp 1's
 wiring in the extraction, and the bench reads 2.96, 2.49 and 2.98 ns at typical,
 slow and fast (``signoff sim ... preamp``). The row is listed with the slice's.
+
+The agreement bench on the mirrored slice (``signoff sim signoff/lahflash6.toml
+agreement --corner typ_1p20V_27C --at segment=1`` and ``=2``) gave 100 % equal
+codes and no difference in both segments, and the transistor ramp's largest
+error against the ideal quantiser was 0 LSB, so the DNL step every fourth code
+is gone. The model's trip points still sit within 0.012 mV of ideal, so this
+row alone cannot tell the model from an ideal quantiser.
