@@ -2616,3 +2616,23 @@ codes and no difference in both segments, and the transistor ramp's largest
 error against the ideal quantiser was 0 LSB, so the DNL step every fourth code
 is gone. The model's trip points still sit within 0.012 mV of ideal, so this
 row alone cannot tell the model from an ideal quantiser.
+
+
+Sign-off run with the mirrored slice
+------------------------------------
+
+``.ci/run`` ran once on a clean clone of commit ff96a9f in ``/tmp/ciroot`` with an
+empty HOME and a copy of ``../shared`` beside it. pytest passed 224 cases, the
+lock check passed, and the spec check of ``signoff/lahflash6.toml`` ended OPEN
+after 6,041 s (101 minutes), 34 of 37 items passed, the three failures being
+the rows of ``signoff/pending`` (step at slow 3 LSB, preamp bench time constant,
+latch decision). Every ramp row read 0 LSB of error at every corner, the
+agreement 100 % in both segments, and the analog power 10.0 mW at typical
+(9.28 mW before, the wider phase drivers take about 1.2 mW more). At fast the
+quiet ramp drew 12.1 mW, which no row judges.
+
+The spec check alone is over the plan's 95 minutes. The two-slice offset bench
+doubles that bench's time, and the 100 MS/s ramps and the agreement only started
+after the six 80 MS/s ramps, about 65 minutes in, so they set the end. The whole
+``.ci/run`` had not ended when these notes were written; its verdict and total
+time are in the closing record of the run, not here.

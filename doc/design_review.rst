@@ -245,8 +245,8 @@ added G1 to G3, G7, G8 and H1 to H4, and the preamp reset added K1.
      - Not fixed. PMOS track switches of 1.5 and 2 µm gave 2 LSB each. The
        cause is the high preamp output, which slews back from near vdda at about
        10 µA against the bleed. A reset across each preamp's outputs in the hold
-       phase met 1 LSB in a trial outside the slice; it is to be drawn into the
-       slice and the other rows rerun with it.
+       phase met 1 LSB in a trial outside the slice. Drawn into the slice it
+       kicked the input (K1) and was taken out.
      - step bench on the extracted slice at every corner in CI, listed in
        signoff/pending
    * - D5
@@ -254,11 +254,11 @@ added G1 to G3, G7, G8 and H1 to H4, and the preamp reset added K1.
        LSB above every slice's first direct point, and the model does not, so
        the model and transistor codes agree at 88 % against 95 %.
      - serious
-     - Not fixed. That point's mean offset in the offset bench is +1.65 mV at
-       typical on the drawn slice, and the model's trip points come from
-       schematic latches. The source of the shift is not yet found.
-     - agreement bench in CI (88.06 % in both segments, run 607d7d3), listed in
-       signoff/pending
+     - The shift came from drawn asymmetry at D_0's floating gates (G1). With
+       the mirrored slice the agreement reads 100 % in both segments at typical
+       (``signoff sim ... agreement``), and the transistor ramp's largest error
+       is 0 LSB.
+     - agreement bench in CI
    * - M1
      - A preamp tail device at half its length does not move the SNDR row. The
        two tails feed pairs whose outputs are summed, so the stronger tail moves

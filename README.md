@@ -59,43 +59,42 @@ cross halfway between the two references.
 
 ## Results
 
-Every figure below is from the run `.ci/run` of 2026-12-23 on a clean clone at
-commit 607d7d3 with an empty HOME and nothing beside the clone (`signoff run` on
-`signoff/lahflash6.toml` and `signoff/slice.toml`, 89 minutes on eight cores).
-Figures marked drawn slice come from the converter benches with the drawn slice's
-capacitance extraction in every slice and the other cells from their schematics.
-Schematic figures are block benches of the schematic cells, and the SNDR rows are
-the model's, with parameters from block simulations at the same corner and sample.
-`signoff/slice.toml` ended `SIGNOFF OPEN`. `signoff/lahflash6.toml` ended
-`SIGNOFF FAIL` on the model agreement row (88.06 % against 95 %), so that run was
-not green. The row was then added to `signoff/pending`, and no CI run has been
-made since. With no `../shared` beside the clone the lock check had nothing to
-compare. `doc/datasheet.rst` holds the same figures with its plots.
+Every figure below is from the run `.ci/run` of 2026-12-24 on a clean clone at
+commit ff96a9f with an empty HOME and a copy of `../shared` beside the clone
+(`signoff run` on `signoff/lahflash6.toml`, whose spec check took 101 minutes on
+eight cores). Figures marked drawn slice come from the converter benches with the
+mirrored slice's capacitance extraction in every slice, joined through the
+resistance of its straps, and the other cells from their schematics. Schematic
+figures are block benches of the schematic cells, and the SNDR rows are the
+model's. `signoff/lahflash6.toml`'s spec check ended OPEN on the three rows of
+`signoff/pending` marked pending below, and its lock check passed. The logic, flow
+and encoder rows were not changed and are from the run of commit 607d7d3.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Ramp, largest error against the ideal quantiser (drawn slice) | ≤ 1 LSB | 1 | 0 | 1 | ramp, both segments |
+| Ramp, largest error against the ideal quantiser (drawn slice) | ≤ 1 LSB | 0 | 0 | 0 | ramp, both segments |
 | Ramp, missing codes (drawn slice) | 0 | 0 | 0 | 0 | ramp, both segments |
 | Ramp, code reversals (drawn slice) | 0 | 0 | 0 | 0 | ramp, both segments |
 | Ramp at 100 MS/s, missing codes (stretch, drawn slice) | 0 | 0 |  |  | ramp, fclk = 100 MHz, one pass |
 | Supply noise in phase, largest code move (drawn slice) | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
-| Step, error of the second conversion (drawn slice, pending) | ≤ 1 LSB | 1 | 3 | 1 | step |
-| Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 9.28 |  |  | ramp, quiet pass |
-| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.71 | 1.66 | 1.78 | offset, 30 samples |
-| Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 1.06 | 1.03 | 1.21 | offset, 30 samples |
-| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.49 | 1.48 | 1.56 | offset, 30 samples |
-| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.25 | 34.57 | 34.52 | model, 3 samples |
-| Model codes equal to the transistor ramp's (drawn slice, pending) | ≥ 95 % | 88.06 |  |  | agreement, both segments |
-| Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 1 |  |  | agreement, both segments |
-| Bias loop phase margin | ≥ 60° | 69.9 | 77.1 | 66.9 | loop |
+| Step, error of the second conversion (drawn slice, pending) | ≤ 1 LSB | 1 | 3 | 0 | step, both directions |
+| Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 10.0 |  |  | ramp, quiet pass |
+| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.18 | 1.19 | 1.19 | offset, 30 samples |
+| Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 1.34 | 1.36 | 1.43 | offset, 30 samples |
+| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.68 | 1.70 | 1.76 | offset, 30 samples |
+| Trip point without mismatch, D_0, I_0, D_1, bridge (drawn slice) | ±0.5 mV | +0.19, -0.06, -0.19, -0.06 | +0.06, +0.06, -0.06, +0.06 | +0.31, -0.19, -0.31, -0.06 | offset, no mismatch |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.30 | 34.71 | 34.52 | model, 3 samples |
+| Model codes equal to the transistor ramp's (drawn slice) | ≥ 95 % | 100 |  |  | agreement, both segments |
+| Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
+| Bias loop phase margin | ≥ 60° | 69.8 | 77.1 | 66.8 | loop |
 | Bias loop start-up to 5 mV | ≤ 2000 ns | 642 | 529 | 773 | startup |
 | Preamp gain at mid-scale | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
-| Preamp gain at the top of the range | ≥ 6 | 7.86 | 6.88 | 6.66 | preamp |
-| Preamp time constant, two real latches a side | ≤ 2.5 ns | 2.45 | 2.06 | 2.48 | preamp |
-| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.04 | 2.77 | 3.41 | latch_offset, 30 samples |
-| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.41 | 2.71 | 2.33 | latch |
-| Slowest clock phase edge | ≤ 100 ps | 67.9 | 86.8 | 61.5 | clockgen |
-| Clock phase skew across the array | ≤ 20 ps | 5.8 | 5.3 | 5.9 | clockgen |
+| Preamp gain at the top of the range | ≥ 6 | 7.85 | 6.88 | 6.66 | preamp |
+| Preamp time constant, drawn wiring and two latches a side (pending) | ≤ 2.5 ns | 2.96 | 2.49 | 2.98 | preamp |
+| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.03 | 2.79 | 3.40 | latch_offset, 30 samples |
+| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.38 | 2.66 | 2.31 | latch |
+| Slowest clock phase edge on the drawn line | ≤ 100 ps | 76.0 | 97.4 | 64.0 | clockgen |
+| Clock phase skew across the array | ≤ 20 ps | 14.4 | 14.3 | 14.3 | clockgen |
 | Largest ladder tap error | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder |
 | Logic bench, failed checks | 0 | 0 | | | logic, 131,194 checks |
 | Unknown output bits after reset | 0 | 0 | | | logic, reset test in Icarus |
@@ -108,8 +107,8 @@ The logic and flow rows are run once, since no process corner bears on them, and
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the same run. The rail-alone supply runs and the crossing runs were made
-on the schematic slice. Run times of each bench, the crossing runs, the rail-alone
+caught in the run of 607d7d3. The rail-alone supply runs and the crossing runs were made
+on the schematic slice and were not repeated on the mirrored one. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
 
