@@ -2634,5 +2634,6 @@ quiet ramp drew 12.1 mW, which no row judges.
 The spec check alone is over the plan's 95 minutes. The two-slice offset bench
 doubles that bench's time, and the 100 MS/s ramps and the agreement only started
 after the six 80 MS/s ramps, about 65 minutes in, so they set the end. The whole
-``.ci/run`` had not ended when these notes were written; its verdict and total
-time are in the closing record of the run, not here.
+``.ci/run`` exited 0 after about 112 minutes, under the 120-minute limit: the
+faults check took 7.7 minutes (all four planted faults caught) and both
+configurations ended ``SIGNOFF OPEN`` on their pending rows alone.
