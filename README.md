@@ -107,7 +107,7 @@ The logic and flow rows are run once, since no process corner bears on them, and
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the run of 607d7d3. The rail-alone supply runs and the crossing runs were made
+caught in the run of ff96a9f. The rail-alone supply runs and the crossing runs were made
 on the schematic slice and were not repeated on the mirrored one. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
