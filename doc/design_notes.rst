@@ -2637,3 +2637,78 @@ after the six 80 MS/s ramps, about 65 minutes in, so they set the end. The whole
 ``.ci/run`` exited 0 after about 112 minutes, under the 120-minute limit: the
 faults check took 7.7 minutes (all four planted faults caught) and both
 configurations ended ``SIGNOFF OPEN`` on their pending rows alone.
+
+
+Converter benches on the trapezoidal rule
+-----------------------------------------
+
+The landing run of commit cf27c7e did not finish within CI's 120 minutes. On
+this machine the same tree had taken 112 minutes, of which the spec check took
+101. Its runs, read from the run folders of that run (wall time of each run while
+eight shared the eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - Sum
+   * - ramp, 80 MS/s, two passes
+     - 6
+     - 60 to 73 min
+     - 396 min
+   * - ramp, 100 MS/s, one pass
+     - 2
+     - 31.5 min
+     - 63 min
+   * - agreement
+     - 2
+     - 35 min
+     - 70 min
+   * - offset
+     - 93
+     - 0.8 to 1.3 min
+     - 93 min
+   * - step
+     - 3
+     - 10.2 to 13.4 min
+     - 36 min
+   * - model
+     - 9
+     - 1.4 to 1.8 min
+     - 14 min
+   * - latch_offset
+     - 90
+     - 0.1 to 0.4 min
+     - 14 min
+   * - latch
+     - 3
+     - 3.0 to 3.5 min
+     - 10 min
+   * - clockgen, startup, flow, logic, loop, preamp, ladder
+     - 15
+     - at most 2.3 min
+     - 9 min
+
+That is about 700 CPU-minutes, so eight cores need 88 minutes even when no core
+waits. The converter decks take 80 % of it, and nearly all of their time points
+fall in the 1.5 ns after each clock edge, where the 63 latches regenerate.
+
+* Fix: ``tb/converter.inc`` sets ``method=trap`` and ``reltol=1e-3`` for the
+  converter decks (ramp, step and the agreement's transistor ramp). Their rows
+  judge codes alone. The block benches keep the configuration's ``method=gear``
+  and ``reltol=3e-4``.
+* Run (``signoff sim`` with a scratch copy of the configuration, extracted
+  slice): segment 2 of the ramp at typical with both passes gave the same 146
+  codes as the landing run's record, 43,023 time points against 73,737, and
+  10.01 mW. The step bench at slow gave the same 27 codes (3 LSB, up and down)
+  with 8,073 time points against 14,354. Gear with ``reltol=1e-3`` gave the same
+  codes with 53,621 and 10,263 time points.
+* The offset bench at fast with ``reltol=1e-3`` gave the same trip points without
+  mismatch and in samples 1 to 3, to the last of its 63 µV. It was not sped up.
+* Why not every bench: the slowest phase edge at slow (``clockgen``) reads 96.5 ps
+  with gear and 96.2 ps with the trapezoidal rule at ``reltol=1e-4``, 97.4 ps at
+  the configuration's 3e-4, and 99.7 ps (gear) and 100.8 ps (trapezoidal) at 1e-3,
+  past the row's 100 ps. The looser setting lengthens a measured edge, so it stays
+  off the block benches. The latch decision at slow moved from 2.664 to 2.671 ns.

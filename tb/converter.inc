@@ -13,6 +13,13 @@
 * then fails on the whole array. A 1 Tohm shunt on every node keeps it regular.
 .option rshunt=1e12
 
+* INTEGRATION
+* The converter benches judge codes alone, so they take the trapezoidal rule and
+* reltol=1e-3 over the sign-off's gear and 3e-4. That needs 42 % fewer time points
+* for the same codes. The block benches keep the tighter setting, because at 1e-3
+* the slowest phase edge reads 3 to 4 ps long.
+.option method=trap reltol=1e-3
+
 * TIMING
 * Conversion m samples at the falling clk edge at (m + 0.5)/fclk. Its input level
 * starts to move 1 ns after the edge before, so it has nearly a whole period to settle.
