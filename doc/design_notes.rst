@@ -2712,3 +2712,59 @@ fall in the 1.5 ns after each clock edge, where the 63 latches regenerate.
   the configuration's 3e-4, and 99.7 ps (gear) and 100.8 ps (trapezoidal) at 1e-3,
   past the row's 100 ps. The looser setting lengthens a measured edge, so it stays
   off the block benches. The latch decision at slow moved from 2.664 to 2.671 ns.
+
+
+Preamp output clamp
+-------------------
+
+After the reset came out, we tried a static clamp across each preamp's outputs,
+so that nothing switches and the clipped preamps never kick the input. The trials
+ran the step bench at slow on a scratch copy of ``cells/flash.spice`` that put the
+clamp across p_j and n_j of all 32 preamps, outside the drawn slice, so each
+extracted figure below misses the clamp's own wiring and is slightly optimistic.
+A scratch copy of ``tb/step.sp`` saved the top and bottom preamps' outputs and the
+input at the array. Each run took 13 to 17 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp across every preamp
+     - Step at slow, up and down
+     - Preamp bench τ, slow, typical, fast
+   * - none, extracted slice
+     - 3 and 3 LSB
+     - 2.49, 2.96, 2.98 ns
+   * - diode-connected NMOS pair, 1 or 2 µm by 0.13 µm
+     - 3 and 3 LSB
+     - 2.58, 3.07, 3.08 ns (2 µm)
+   * - diode-connected NMOS pair, 4 µm
+     - 2 and 2 LSB
+     - 2.67, 3.17, 3.18 ns
+   * - diode-connected NMOS pair, 8 or 16 µm
+     - 2 and 2 LSB
+     - 2.84 to 3.80 ns
+   * - ideal, 2 mS beyond 0.25, 0.35 or 0.45 V
+     - 1 and 1 LSB (0 at fast, 1 at typical for 0.45 V)
+     - not run
+
+The τ column is a scratch copy of the preamp bench with the clamp on both
+preamps (schematic, 36 fF of wiring a side). No NMOS clamp moved the gain or the
+edge gain (6.65 at fast with 16 µm).
+
+* Cause: the clamp must carry about 60 µA at 0.48 V of output difference at slow,
+  as the ideal one does (62 µA at 481 mV). A diode-connected sg13_lv device has a
+  threshold of about 0.55 to 0.6 V at -40 °C and gives 46.5 µA at 551 mV at
+  16 µm, whose capacitance costs 28 % of τ. At fast the same devices turn on
+  sooner. A PMOS pair leaked 72 nA at 3 LSB, and a PMOS gated from vbp cut the
+  fast gain by 11 %.
+* Half the miss is on the input line. Every clipped preamp flips its outputs by
+  about 0.5 V at the step, and its input devices' gate-drain capacitance feeds
+  that onto vinp and vinn. Without a clamp the input at the array read 30.32 LSB
+  at the sampling edge against 30.78 settled, and p31 - n31 read -33 mV against
+  +21 mV. The ideal 0.45 V clamp gave 30.59 LSB and -3.5 mV. The 8 µm NMOS
+  clamp helped the input (30.46 LSB) but slowed the preamp itself (-30 mV).
+* Not fixed. Nothing was drawn, and no project file changed. A clamp that works
+  needs a gate that follows the output common mode, driven from the bias block's
+  replica, so that a small device is driven hard in overload. That is a new line
+  through the slice and the bias block, and it is the next attempt on the row.
+  The row stays listed with 3 LSB.

@@ -300,7 +300,10 @@ added G1 to G3, G7, G8 and H1 to H4, and the preamp reset added K1.
        so the second conversion after a full-scale step misses by 3 LSB.
      - serious
      - Not fixed (see K1). The hold-phase reset of the plan brought the step to
-       2 LSB but kicks the input, and was taken out.
+       2 LSB but kicks the input, and was taken out. Diode-connected clamps
+       across the outputs reached 2 LSB and cost up to 28 % of τ; an ideal
+       clamp at 0.25 to 0.45 V meets the row, and a clamp gated from a replica
+       of the output common mode is the next attempt.
      - step bench on the extracted slice at every corner in CI, listed in
        signoff/pending
    * - G3
@@ -365,7 +368,7 @@ added G1 to G3, G7, G8 and H1 to H4, and the preamp reset added K1.
        preamps kick the input line the same way, about 7 LSB, and 0.4 to 0.6 LSB
        is left at the next sampling edge. The settled top level read 62 for 63.
      - serious
-     - The reset is taken out. A clamp that keeps the outputs off the rails, so
-       that the input devices stay saturated, is the next attempt on G2.
+     - The reset is taken out. A static clamp across the outputs was tried in
+       its place (see G2).
      - scratch runs of the step deck at slow with the reset as drawn, held open
        and as an early pulse, recorded in doc/design_notes.rst
