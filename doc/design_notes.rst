@@ -2639,8 +2639,8 @@ faults check took 7.7 minutes (all four planted faults caught) and both
 configurations ended ``SIGNOFF OPEN`` on their pending rows alone.
 
 
-Converter benches on the trapezoidal rule
------------------------------------------
+Converter benches at a looser tolerance
+---------------------------------------
 
 The landing run of commit cf27c7e did not finish within CI's 120 minutes. On
 this machine the same tree had taken 112 minutes, of which the spec check took
@@ -2695,23 +2695,34 @@ That is about 700 CPU-minutes, so eight cores need 88 minutes even when no core
 waits. The converter decks take 80 % of it, and nearly all of their time points
 fall in the 1.5 ns after each clock edge, where the 63 latches regenerate.
 
-* Fix: ``tb/converter.inc`` sets ``method=trap`` and ``reltol=1e-3`` for the
-  converter decks (ramp, step and the agreement's transistor ramp). Their rows
-  judge codes alone. The block benches keep the configuration's ``method=gear``
-  and ``reltol=3e-4``.
-* Run (``signoff sim`` with a scratch copy of the configuration, extracted
-  slice): segment 2 of the ramp at typical with both passes gave the same 146
-  codes as the landing run's record, 43,023 time points against 73,737, and
-  10.01 mW. The step bench at slow gave the same 27 codes (3 LSB, up and down)
-  with 8,073 time points against 14,354. Gear with ``reltol=1e-3`` gave the same
-  codes with 53,621 and 10,263 time points.
+* First fix: ``tb/converter.inc`` set ``method=trap`` and ``reltol=1e-3`` for
+  the converter decks (ramp, step and the agreement's transistor ramp), whose
+  rows judge codes alone. The block benches kept the configuration's
+  ``method=gear`` and ``reltol=3e-4``. In scratch runs (``signoff sim`` with a
+  copy of the configuration, extracted slice) segment 2 of the ramp at typical
+  with both passes gave the same 146 codes as the record of the run of ff96a9f with
+  43,023 time points against 73,737, and the step bench at slow the same 27 codes
+  (3 LSB, up and down) with 8,073 against 14,354.
+* That failed. ``.ci/run`` on a clean clone of commit 3195418 (empty HOME,
+  ``../shared`` beside it) finished the spec rows in 4,096 s (68 minutes), but
+  both ramp segments at fast stopped with "time reversal in Icarus Shim VPI".
+  Under the trapezoidal rule ngspice rejects more steps after the encoder's
+  co-simulation has already taken an input, and printed "XSPICE time is behind
+  vtime" 13 to 67 times in every ramp run at typical and fast, against at most 9
+  under gear at 3e-4. Gear with ``reltol=1e-3`` printed it in neither of its two
+  scratch runs (segment 2 at typical, the step at slow); it has not been run at
+  fast before the sign-off run.
+* Fix: the converter decks keep gear and take ``reltol=1e-3`` alone. Segment 2 at
+  typical gave the same 146 codes with 53,621 time points (27 % fewer) and
+  10.00 mW, and the step at slow the same codes with 10,263 (28 % fewer).
 * The offset bench at fast with ``reltol=1e-3`` gave the same trip points without
-  mismatch and in samples 1 to 3, to the last of its 63 µV. It was not sped up.
+  mismatch and in samples 1 to 3, to the last of its 63 µV. It stays at 3e-4.
 * Why not every bench: the slowest phase edge at slow (``clockgen``) reads 96.5 ps
   with gear and 96.2 ps with the trapezoidal rule at ``reltol=1e-4``, 97.4 ps at
   the configuration's 3e-4, and 99.7 ps (gear) and 100.8 ps (trapezoidal) at 1e-3,
   past the row's 100 ps. The looser setting lengthens a measured edge, so it stays
-  off the block benches. The latch decision at slow moved from 2.664 to 2.671 ns.
+  off the block benches. The latch decision at slow moved from 2.664 to 2.671 ns
+  (trapezoidal, 1e-3).
 
 
 Preamp output clamp

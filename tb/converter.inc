@@ -14,11 +14,12 @@
 .option rshunt=1e12
 
 * INTEGRATION
-* The converter benches judge codes alone, so they take the trapezoidal rule and
-* reltol=1e-3 over the sign-off's gear and 3e-4. That needs 42 % fewer time points
-* for the same codes. The block benches keep the tighter setting, because at 1e-3
-* the slowest phase edge reads 3 to 4 ps long.
-.option method=trap reltol=1e-3
+* The converter benches judge codes alone, so they take reltol=1e-3 over the
+* sign-off's 3e-4, which needs 27 % fewer time points for the same codes. The
+* trapezoidal rule needed fewer again, but its rejected steps sent the encoder's
+* Icarus co-simulation back in time at fast. The block benches keep 3e-4,
+* because at 1e-3 the slowest phase edge reads 2 to 4 ps long.
+.option reltol=1e-3
 
 * TIMING
 * Conversion m samples at the falling clk edge at (m + 0.5)/fclk. Its input level
