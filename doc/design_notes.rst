@@ -2779,3 +2779,68 @@ edge gain (6.65 at fast with 16 µm).
   replica, so that a small device is driven hard in overload. That is a new line
   through the slice and the bias block, and it is the next attempt on the row.
   The row stays listed with 3 LSB.
+
+
+Sign-off run at the looser converter tolerance
+----------------------------------------------
+
+``.ci/run`` ran on a clean clone of commit 6727603 in ``/tmp/ciroot`` with an
+empty HOME and a copy of ``../shared`` beside it, and exited 0 after 5,138 s (86
+minutes) on eight cores. pytest passed, the lock check passed, the spec check of
+``signoff/lahflash6.toml`` ended OPEN after 4,516 s (75 minutes) with 34 of 37
+items passed, the failures being the three rows of ``signoff/pending`` (step at
+slow 3 LSB, preamp bench time constant, latch decision), and its faults check
+caught all three planted faults in 436 s. ``signoff/slice.toml`` ended OPEN on
+its time constant row, with DRC, LVS, extraction and its planted fault passing.
+Every figure matched the run of ff96a9f except the analog power, 10.00 mW against
+10.01 mW. The step read 1, 3 and 0 LSB at typical, slow and fast, the same in
+both directions. One ramp run (segment 2 at fast) printed "XSPICE time is behind
+vtime" once, and none printed a time reversal.
+
+Each run's wall time, from its run folder, while eight runs shared the cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - Sum
+   * - ramp, 80 MS/s, two passes
+     - 6
+     - 41.4 to 49.5 min
+     - 273 min
+   * - ramp, 100 MS/s, one pass
+     - 2
+     - 22.4 min
+     - 45 min
+   * - agreement
+     - 2
+     - 25.3 to 25.7 min
+     - 51 min
+   * - offset
+     - 93
+     - 0.7 to 1.3 min
+     - 88 min
+   * - step
+     - 3
+     - 7.2 to 8.8 min
+     - 24 min
+   * - model
+     - 9
+     - 1.4 to 1.6 min
+     - 13 min
+   * - latch_offset
+     - 90
+     - 0.1 to 0.3 min
+     - 12 min
+   * - latch
+     - 3
+     - 2.8 to 3.2 min
+     - 9 min
+
+The six two-pass ramps end about 50 minutes in, and the agreement, which its row
+puts after them, starts only then and sets the end of the spec check. The offset
+samples fill the two free cores until then. The run's total is under the plan's
+95 minutes with 9 minutes to spare, so the next bench added to the converter
+must come with time taken out elsewhere.

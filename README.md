@@ -60,15 +60,15 @@ cross halfway between the two references.
 ## Results
 
 Every figure below is from the run `.ci/run` of 2026-12-24 on a clean clone at
-commit ff96a9f with an empty HOME and a copy of `../shared` beside the clone
-(`signoff run` on `signoff/lahflash6.toml`, whose spec check took 101 minutes on
-eight cores). Figures marked drawn slice come from the converter benches with the
+commit 6727603 with an empty HOME and a copy of `../shared` beside the clone
+(86 minutes in all on eight cores; `signoff run` on `signoff/lahflash6.toml`,
+whose spec check took 75 minutes). Figures marked drawn slice come from the converter benches with the
 mirrored slice's capacitance extraction in every slice, joined through the
 resistance of its straps, and the other cells from their schematics. Schematic
 figures are block benches of the schematic cells, and the SNDR rows are the
 model's. `signoff/lahflash6.toml`'s spec check ended OPEN on the three rows of
-`signoff/pending` marked pending below, and its lock check passed. The logic, flow
-and encoder rows were not changed and are from the run of commit 607d7d3.
+`signoff/pending` marked pending below, and its lock check passed. The logic and
+flow rows come from the same run.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ The logic and flow rows are run once, since no process corner bears on them, and
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the run of ff96a9f. The rail-alone supply runs and the crossing runs were made
+caught in the run of 6727603. The rail-alone supply runs and the crossing runs were made
 on the schematic slice and were not repeated on the mirrored one. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
