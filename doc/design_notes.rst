@@ -2793,7 +2793,8 @@ slow 3 LSB, preamp bench time constant, latch decision), and its faults check
 caught all three planted faults in 436 s. ``signoff/slice.toml`` ended OPEN on
 its time constant row, with DRC, LVS, extraction and its planted fault passing.
 Every figure matched the run of ff96a9f except the analog power, 10.00 mW against
-10.01 mW. The step read 1, 3 and 0 LSB at typical, slow and fast, the same in
+10.01 mW. The converter benches ran on the extracted slice, the block benches on
+the schematic cells, and the SNDR rows on the model. The step read 1, 3 and 0 LSB at typical, slow and fast, the same in
 both directions. One ramp run (segment 2 at fast) printed "XSPICE time is behind
 vtime" once, and none printed a time reversal.
 

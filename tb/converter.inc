@@ -14,11 +14,9 @@
 .option rshunt=1e12
 
 * INTEGRATION
-* The converter benches judge codes alone, so they take reltol=1e-3 over the
-* sign-off's 3e-4, which needs 27 % fewer time points for the same codes. The
-* trapezoidal rule needed fewer again, but its rejected steps sent the encoder's
-* Icarus co-simulation back in time at fast. The block benches keep 3e-4,
-* because at 1e-3 the slowest phase edge reads 2 to 4 ps long.
+* Only codes are judged here, so reltol is looser than the sign-off's 3e-4, for
+* 27 % fewer time points and the same codes. Keep gear: the trapezoidal rule's
+* rejected steps sent the encoder co-simulation back in time at fast.
 .option reltol=1e-3
 
 * TIMING
