@@ -25,7 +25,13 @@ TIMING_TIMEOUT_S = 600
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.MULTILINE)
 ROUTER_DONE = "[INFO DRT-0198] Complete detail routing."
 MARKER = re.compile(r"^violation type:", re.MULTILINE)
+ANTENNA = {
+    "net": re.compile(r"^\[INFO ANT-0002\] Found (\S+) net violations?\.?\s*$", re.MULTILINE),
+    "pin": re.compile(r"^\[INFO ANT-0001\] Found (\S+) pin violations?\.?\s*$", re.MULTILINE),
+}
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
+UNCONSTRAINED = re.compile(r"^Warning: There (?:are|is) (\S+) unconstrained endpoints?\.", re.MULTILINE)
+STA_WARNING = re.compile(r"^(?:Warning:|Error:|\[(?:WARNING|ERROR) )", re.MULTILINE)
 
 
 class FlowError(Exception):
@@ -56,6 +62,43 @@ def route_violations(route_log, marker_report):
     if markers != logged:
         raise FlowError(f"the marker file holds {markers} violations and the route log {logged}")
     return logged
+
+
+def antenna_violations(route_log):
+    """Nets that the last antenna check after detailed routing found in violation."""
+    if ROUTER_DONE not in route_log:
+        raise FlowError("detailed routing did not complete")
+    final = route_log[route_log.rindex(ROUTER_DONE):]
+
+    counts = {}
+    for kind, pattern in ANTENNA.items():
+        found = pattern.findall(final)
+        if not found:
+            raise FlowError(f"the route log holds no antenna check of {kind}s after detailed routing")
+        if not re.fullmatch(r"\d+", found[-1]):
+            raise FlowError(f"the antenna check's {kind} count is not a number: {found[-1]}")
+        counts[kind] = int(found[-1])
+
+    # A violating net has at least one violating pin, so the two counts are zero together.
+    if (counts["net"] == 0) != (counts["pin"] == 0):
+        raise FlowError(f"the antenna check found {counts['net']} nets and {counts['pin']} pins in violation")
+    return counts["net"]
+
+
+def route_figure(route_log, marker_report):
+    """Router violations with the antenna violations added."""
+    return route_violations(route_log, marker_report) + antenna_violations(route_log)
+
+
+def timing_warnings(text):
+    """Fail on unconstrained endpoints or any warning of the static timing run."""
+    unconstrained = UNCONSTRAINED.findall(text)
+    if unconstrained:
+        raise FlowError(f"unconstrained endpoints in the timing run: {unconstrained[0]}")
+    warnings = [line.strip() for line in text.splitlines() if STA_WARNING.match(line)]
+    if warnings:
+        more = f" and {len(warnings) - 1} more" if len(warnings) > 1 else ""
+        raise FlowError(f"the timing run warned: {warnings[0]}{more}")
 
 
 def worst_slacks(text):
@@ -140,14 +183,16 @@ def timing(work, home, corner):
     log = work.resolve() / f"timing_{corner}.log"
     run([tool("openroad"), "-no_init", "-threads", "1", "-exit", str(FLOW / "timing.tcl")], log,
         TIMING_TIMEOUT_S, env=environment)
-    return worst_slacks(read(log))
+    text = read(log)
+    timing_warnings(text)
+    return worst_slacks(text)
 
 
 def measure(work, skip_build=False):
     home = flow_home() if skip_build else build(work)
     paths = folders(work)
     figures = {
-        "route_violations": route_violations(
+        "route_violations": route_figure(
             read(paths["logs"] / "5_2_route.log"), read(paths["reports"] / "5_route_drc.rpt")
         )
     }

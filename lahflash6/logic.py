@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from . import cli
@@ -15,6 +16,7 @@ RUNS = {
     "encoder_reset": {"samples": "reset_samples", "reset_unknowns": "reset_unknowns"},
 }
 TIMEOUT_S = 600
+SHOWN_FAILURES = 5
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -45,6 +47,11 @@ def parse(text, bench, names):
     if missing:
         raise LogicError(f"{bench}: no figure {', '.join(missing)}")
     return found
+
+
+def failure_lines(text):
+    """The bench's own lines for each failed check, as printed."""
+    return [line.strip() for line in text.splitlines() if line.startswith("FAIL")]
 
 
 def tool(name):
@@ -79,9 +86,18 @@ def measure(folder):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
     for bench, names in RUNS.items():
-        found = parse(simulate(bench, folder), bench, names)
+        text = simulate(bench, folder)
+        found = parse(text, bench, names)
         for name, printed in names.items():
             figures[printed] = found[name]
+
+        # The figures go to stdout for signoff, so the first failures go to stderr.
+        shown = failure_lines(text)
+        for line in shown[:SHOWN_FAILURES]:
+            print(f"{bench}: {line}", file=sys.stderr)
+        if len(shown) > SHOWN_FAILURES:
+            print(f"{bench}: {len(shown) - SHOWN_FAILURES} more failure lines in {folder / (bench + '.log')}",
+                  file=sys.stderr)
 
     if figures["checks"] == 0 or figures["reset_samples"] == 0:
         raise LogicError("a bench made no check")
@@ -94,6 +110,7 @@ def main(argv=None):
     options = arguments.parse_args(argv)
 
     cli.run("logic", lambda: measure(Path(options.work)), (LogicError, OSError, subprocess.SubprocessError))
+
 
 if __name__ == "__main__":
     main()

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from lahflash6.logic import RUNS, LogicError, parse
+from lahflash6.logic import RUNS, LogicError, failure_lines, parse
 
 CASES = ROOT / "tests" / "cases"
 CHECK = RUNS["encoder_check"]
@@ -54,6 +54,13 @@ def test_repeated_figure_fails():
         parse(text, "encoder_check", CHECK)
 
 
+def test_failure_lines_known_answer():
+    lines = failure_lines(case("logic_check_top_dropped.log"))
+    assert len(lines) == 20
+    assert lines[0].startswith("FAIL at 685.0 ns: code 111110, model 63, therm 1111")
+    assert failure_lines(case("logic_reset_code_not_reset.log"))[-1].endswith("after release at 56.0 ns")
+
+
 def test_other_bench_output_fails():
     with pytest.raises(LogicError):
         parse(case("logic_reset_code_not_reset.log"), "encoder_check", CHECK)
@@ -85,6 +92,7 @@ def bench(folder, work):
 def test_encoder_passes(tmp_path):
     result, figures = bench(ROOT, tmp_path)
     assert result.returncode == 0, result.stderr
+    assert "FAIL" not in result.stderr
     assert figures["failures"] == 0 and figures["reset_unknowns"] == 0
     assert figures["checks"] > 130000 and figures["reset_samples"] > 10
 
@@ -95,6 +103,20 @@ def test_dropped_top_point_is_caught(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["failures"] > 0
     assert figures["reset_unknowns"] == 0
+    assert "encoder_check: FAIL at 685.0 ns: code 111110, model 63" in result.stderr
+    assert "15 more failure lines" in result.stderr
+
+
+def test_failure_lines_name_the_word_behind_the_code(tmp_path):
+    folder = project_copy(tmp_path / "copy", ROOT / "tests" / "faults" / "encoder_count_skips_top.patch")
+    result, _ = bench(folder, tmp_path / "work")
+    lines = failure_lines((tmp_path / "work" / "encoder_check.log").read_text())
+    assert len(lines) == 20
+    for line in lines:
+        model = int(line.split("model ")[1].split(",")[0])
+        word = line.split("from therm ")[1]
+        assert len(word) == 63 and set(word) <= {"0", "1"}, line
+        assert word.count("1") == model, line
 
 
 def test_unreset_code_register_is_caught(tmp_path):

@@ -47,20 +47,28 @@ module encoder_check;
     int  model_word_count = 0;
     int  model_code = 0;
     bit  model_word_valid = 0;
+    logic [POINTS-1:0] model_word = '0;  // word behind model_word_count
+    logic [POINTS-1:0] model_code_word = '0;  // word behind model_code
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             released_edges   <= 0;
             model_word_count <= 0;
             model_code       <= 0;
+            model_word       <= '0;
+            model_code_word  <= '0;
         end else begin
             if (released_edges < 2) begin
                 released_edges   <= released_edges + 1;
                 model_word_count <= 0;
                 model_code       <= 0;
+                model_word       <= '0;
+                model_code_word  <= '0;
             end else begin
                 model_word_count <= corrected_code(therm);
                 model_code       <= model_word_count;
+                model_word       <= therm;
+                model_code_word  <= model_word;
             end
         end
     end
@@ -72,7 +80,8 @@ module encoder_check;
         if (code !== 6'(model_code)) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL at %0.1f ns: code %b, model %0d, therm %b", $realtime, code, model_code, therm);
+                $display("FAIL at %0.1f ns: code %b, model %0d, from therm %b", $realtime, code, model_code,
+                         model_code_word);
         end
     end
 
