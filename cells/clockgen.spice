@@ -37,12 +37,12 @@ xsb1n sbd sbpre vssa vssa sg13_lv_nmos w=36u l=0.13u ng=18
 xsb1p sbd sbpre vdda vdda sg13_lv_pmos w=68u l=0.13u ng=34
 xsb2n sb sbd vssa vssa sg13_lv_nmos w=110u l=0.13u ng=55          ; as s
 xsb2p sb sbd vdda vdda sg13_lv_pmos w=222u l=0.13u ng=111
-xl1n ld lpre vssa vssa sg13_lv_nmos w=68u l=0.13u ng=68
-xl1p ld lpre vdda vdda sg13_lv_pmos w=136u l=0.13u ng=68
+xl1n ld lpre vssa vssa sg13_lv_nmos w=80u l=0.13u ng=80            ; fanout 3.3 into the wider l stage
+xl1p ld lpre vdda vdda sg13_lv_pmos w=160u l=0.13u ng=80
 xl2n l ld vssa vssa sg13_lv_nmos w=240u l=0.13u ng=120           ; 63 stage-one tails and precharge gates, and 150 fF of drawn wiring a slice
-xl2p l ld vdda vdda sg13_lv_pmos w=480u l=0.13u ng=240
-xlb1n lbd lbpre vssa vssa sg13_lv_nmos w=45u l=0.13u ng=45
-xlb1p lbd lbpre vdda vdda sg13_lv_pmos w=90u l=0.13u ng=45
+xl2p l ld vdda vdda sg13_lv_pmos w=560u l=0.13u ng=280          ; 480 um rose in 105 ps at ss, 1.08 V, 85 C on the array's phase line
+xlb1n lbd lbpre vssa vssa sg13_lv_nmos w=50u l=0.13u ng=50          ; fanout 3.5 into the wider lb stage
+xlb1p lbd lbpre vdda vdda sg13_lv_pmos w=100u l=0.13u ng=50
 xlb2n lb lbd vssa vssa sg13_lv_nmos w=162u l=0.13u ng=81           ; heaviest load, stage-two tails
-xlb2p lb lbd vdda vdda sg13_lv_pmos w=324u l=0.13u ng=162
+xlb2p lb lbd vdda vdda sg13_lv_pmos w=360u l=0.13u ng=180         ; 324 um rose in 99 ps there, on the limit
 .ends clockgen
