@@ -430,6 +430,15 @@ The slowest phase edge is judged at the far end of the array. Its history:
   and its predriver were doubled and s, sb and lb widened by a quarter. The wider
   drivers' operating point at slow then failed in every stepping method, so the
   bench sets the 1 Tohm shunt.
+* On the drawn line the crossing at ss, 1.08 V and 85 °C read 104.8 ps on l's
+  rising edge and 99.2 ps on lb's (``make crossings`` on a89f4cc, 2026-12-24,
+  schematic drivers): both rising edges are the PMOS's, slowest when hot at low
+  supply. l's final PMOS went from 480 to 560 µm and its predriver from 68/136 to
+  80/160 µm, lb's final PMOS from 324 to 360 µm and its predriver from 45/90 to
+  50/100 µm (f025db8). A first step on l alone gave 97.5 ps on l and left lb at
+  99.0 ps. With both the slowest edge there is 97.9 ps (l rising), lb rises in
+  95.1 ps, the skew is 14.4 ps and the non-overlap 0.25 ns (clockgen bench at that
+  crossing, f025db8).
 
 In the run of 6727603 (schematic drivers on the drawn line) the slowest edge is
 76.0, 97.4 and 64.0 ps and the skew 14.4, 14.3 and 14.3 ps at typical, slow and
@@ -455,10 +464,43 @@ Crossing runs
 ``make -k -j 2 crossings`` runs the ladder, preamp, latch, loop, startup and
 clockgen benches at the five crossings that the sign-off corners leave out,
 which ``tb/crossings.toml`` adds. It lies outside ``signoff/``, so CI never runs
-it. The passives follow the process except at the last two crossings. These
-records stand as they were made, on the schematic cells. None has been repeated
-with the mirrored slice, the drawn phase line or the 36 fF preamp bench, which
-``crossing_runs`` in ``signoff/pending`` records.
+it. The passives follow the process except at the last two crossings. The runs
+are of the schematic cells; the preamp bench carries the drawn slice's wiring and
+the clock and latch benches the drawn phase line.
+
+Present design (2026-12-24, ``make -k -j 1 crossings`` on a89f4cc with eight to
+nine runs sharing the eight cores; the clockgen and latch benches again on
+f025db8 after the phase drivers were widened, whose cells the other benches do
+not take). The latch bench at ss, 1.32 V, -40 °C and the clockgen bench with bcs
+passives ran past their time limits under that load in the first pass of
+f025db8 and were run again alone:
+
+================================ ========== ========== ========== ========== ==========
+Row                              ss 1.08    ss 1.32    ff 1.08    ss bcs     ff wcs
+                                 85 °C      -40 °C     85 °C      1.08 -40   1.32 85
+================================ ========== ========== ========== ========== ==========
+ladder tap error (LSB)           2.6e-6     2.6e-6     2.5e-6     2.5e-6     2.6e-6
+preamp gain, mid-scale           6.95       9.33       5.91 miss  7.98       6.59
+preamp gain, top of range        5.89 miss  8.72       5.70 miss  6.88       6.66
+preamp time constant (ns)        3.02 miss  2.83 miss  2.63 miss  2.49       2.98 miss
+preamp output common mode (V)    0.687      0.840      0.791      0.602      1.028
+input pair headroom at top (mV)  37         249        67         19         297
+latch decision, 1 mV (ns)        2.82 miss  2.97 miss  2.13 miss  2.68 miss  2.31 miss
+latch decision errors            0          0          0          0          0
+bias phase margin (°)            72.9       78.5       67.4       65.8       78.4
+bias start-up to 5 mV (ns)       828        527        776        496        810
+slowest clock edge (ps)          97.9       66.8       75.1       90.9       61.9
+clock skew (ps)                  14.4       14.3       14.4       14.2       14.2
+================================ ========== ========== ========== ========== ==========
+
+Before the drivers were widened (a89f4cc) the slowest edge at ss, 1.08 V and
+85 °C was 104.8 ps, a miss (see "Clock generator"); the other four read 71.0,
+77.8, 97.4 and 64.0 ps. The time constant misses follow the sign-off corners'
+row (36 fF of drawn wiring on a preamp sized for 6 fF, pending), and the gain at
+the two hot 1.08 V crossings and the latch decision stay as listed in
+``crossing_runs``.
+
+Earlier records, kept as they were made:
 
 First run, with the first latch and first drivers:
 

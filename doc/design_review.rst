@@ -10,7 +10,7 @@ added F1 to F5 and V1 to V5, and bringing up the new latch added L1 and L2.
 Drawing the slice added D1 and D2, and standing it in the converter benches
 added D3 to D5. The planted fault on the SNDR row added M1, and the crossing
 runs added C1. A review of the drawn slice and of the plan revised after it
-added G1 to G3, G7, G8 and H1 to H4, and the preamp reset added K1.
+added G1 to G8 and H1 to H5, and the preamp reset added K1.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +318,28 @@ added G1 to G3, G7, G8 and H1 to H4, and the preamp reset added K1.
        extracted phase wiring. The phase drivers were widened for it.
      - clock rows at every corner on the drawn line; every converter bench
        through the strap sections; DRC of the slice
+   * - G5
+     - Flipping the sign of the sampling delay, referring the comparator noise
+       through the DC gain in place of the held gain, and taking the SFDR
+       against the mean spur all passed the model, agreement and plot tests.
+     - serious
+     - Known-answer tests in tests/test_model_figures.py: a sine sampled early
+       and late gives phases of opposite sign, a noise log whose held and DC
+       gains differ gives the held gain's figure, and two spurs of unequal size
+       in both orders give the larger one. Each was run against its edit in a
+       scratch copy and failed there.
+     - pytest
+   * - G6
+     - An SDC without the thermometer input delays left 63 endpoints
+       unconstrained; OpenSTA warned, exited 0, and the flow read its slack as
+       a pass. Antenna violations were not counted.
+     - minor
+     - lahflash6/flow.py fails on any STA warning or unconstrained endpoint,
+       and on a missing antenna count; the route figure adds the router's
+       violations and the antenna nets. The logic bench's failure lines name
+       the thermometer word behind the code.
+     - pytest on the log cases in tests/cases/ (flow_timing_unconstrained,
+       flow_timing_warning, flow_route_full); the flow bench in CI
    * - G7
      - The bias replica was sized for 8.4 µm cross-coupled loads, and comments
        in the latch and preamp no longer held on the drawn slice.
