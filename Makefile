@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/encoder.sv rtl/encoder_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv gds merged picture test signoff check ramp supply-rails crossings plots clean
+.PHONY: all rtl venv gds merged picture test signoff check ramp supply-rails crossings plots model-step clean
 
 all: rtl venv
 
@@ -112,6 +112,25 @@ $(CROSSING_TARGETS): crossing-%: merged
 	@signoff sim tb/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
 		--out $(BUILD)/signoff/crossings/$(subst @,-,$*) > $(BUILD)/signoff/crossings/$(subst @,-,$*).log 2>&1; \
 		status=$$?; cat $(BUILD)/signoff/crossings/$(subst @,-,$*).log; exit $$status
+
+# MODEL AGAINST THE STEP BENCH
+# Each corner's step bench and the model's block runs without mismatch, each run
+# once into its own folder, then the model converts the step bench's own input and
+# its codes are compared with the transistor codes. Outside CI; results go in
+# doc/design_notes.rst.
+MODEL_STEP_CORNERS ?= typ_1p20V_27C slow_1p08V_m40C fast_1p32V_85C
+STEP_TIMES := 106.05e-9,206.05e-9
+
+model-step: rtl venv merged
+	@status=0; for corner in $(MODEL_STEP_CORNERS); do \
+		step=$(BUILD)/signoff/model_step_$$corner; parameters=$(BUILD)/signoff/model_step_parameters_$$corner; \
+		[ -f $$step/spec/step/$$corner/step.txt ] || signoff sim signoff/lahflash6.toml step --corner $$corner -j 1 --out $$step || status=1; \
+		[ -f $$parameters/spec/model/$$corner/model_parameters.json ] || \
+			signoff sim signoff/lahflash6.toml model --corner $$corner --samples 0 -j 1 --out $$parameters || status=1; \
+		echo "model against the step bench at $$corner"; \
+		$(PYTHON) -m lahflash6.model_step $$step/spec/step/$$corner/step.txt --steps $(STEP_TIMES) \
+			--parameters $$parameters/spec/model/$$corner/model_parameters.json || status=1; \
+	done; exit $$status
 
 # ENCODER LOGIC AND FLOW
 # The flow works in build/flow, and the image of doc/ is drawn from that run's layout.

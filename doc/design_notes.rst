@@ -63,6 +63,15 @@ alone, so ``tb/converter.inc`` loosens them to ``reltol=1e-3`` and keeps gear.
   at typical with 27 % fewer time points, and the same step codes at slow with
   28 % fewer (extracted slice). In the sign-off run of 6727603 one ramp run
   printed "XSPICE time is behind vtime" once, and none reversed.
+* The ramp and agreement decks take steps of up to 200 ps in place of 100 ps
+  (2026-12-24). Segment 1 at typical gave the same 146 codes, read at four
+  phases of every period, the same figures and 10.026 against 10.027 mW, with
+  47,138 time points against 54,002 and 58 against 63 minutes while eight to
+  nine runs shared the cores (extracted slice, both on f025db8). The step deck
+  keeps 100 ps: it was not compared, and its runs end well before the ramps.
+  The landing run after 6727603 (a89f4cc, documents only since) took 103
+  minutes against 86 here, so the spec
+  check has to come down by about 8 minutes to stay inside the plan's 95 there.
 * The block benches keep 3e-4, because a looser tolerance lengthens a measured
   edge. The slowest clock edge at slow reads 97.4 ps at 3e-4 and 99.7 ps (gear)
   or 100.8 ps (trapezoidal) at 1e-3, against the 100 ps row. The offset bench at

@@ -10,7 +10,8 @@
 
 .save v(clk) v(srcp) v(srcn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(vrefh) v(vrefl)
-.tran 100p {tstop}
+* The largest step is 200 ps, as in tb/ramp.sp.
+.tran 200p {tstop}
 
 .control
 set wr_singlescale

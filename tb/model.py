@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lahflash6 import cli, model  # noqa: E402
+from lahflash6 import blocks, cli, model  # noqa: E402
 from lahflash6.record import RecordError  # noqa: E402
 
 
@@ -32,6 +32,7 @@ def write_parameters(path, parameters):
         "clamp_low_mv": p.clamp_low * 1e3,
         "clamp_high_mv": p.clamp_high * 1e3,
         "latch_offset_mv": p.latch_offsets * 1e3,
+        "drawn_mv": p.drawn_offsets * 1e3,
         "latch_cm_v": p.notes["latch_common_modes"],
         "trip_mv": p.trip_points() * 1e3,
         "vdda_mv_per_v": p.supply_vdda * 1e3,
@@ -42,18 +43,19 @@ def write_parameters(path, parameters):
 
 
 def measure():
-    blocks = model.Blocks(setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), setting("SIGNOFF_DIR"),
-                          setting("SIGNOFF_VDD"))
+    runs = blocks.Blocks(setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), setting("SIGNOFF_DIR"),
+                         setting("SIGNOFF_VDD"))
     seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
-    parameters = model.simulate(blocks)
-    write_parameters(blocks.folder / "model_parameters.txt", parameters)
+    parameters = blocks.simulate(runs)
+    write_parameters(runs.folder / "model_parameters.txt", parameters)
+    model.write_parameters(runs.folder / "model_parameters.json", parameters)
 
     # CONVERSIONS
     source, frequency = model.coherent_sine(parameters.lsb)
     codes = model.convert(parameters, source, model.SAMPLES, supply=in_phase_supply, seed=seed)
     quiet = model.convert(parameters, source, model.SAMPLES, seed=seed)
     noiseless = model.convert(parameters, source, model.SAMPLES, noise=False)
-    np.savetxt(blocks.folder / "model_codes.txt", np.column_stack([codes, quiet, noiseless]), fmt="%d",
+    np.savetxt(runs.folder / "model_codes.txt", np.column_stack([codes, quiet, noiseless]), fmt="%d",
                header="supply_noise quiet noiseless", comments="")
 
     figures = model.spectrum_figures(codes)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lahflash6 import model, ramp
+from lahflash6 import blocks, model, ramp
 from lahflash6.record import RecordError, load
 from synthetic import ramp_codes, ramp_record
 
@@ -162,9 +162,7 @@ def test_record_of_the_other_segment_fails(runs):
 
 # TRANSISTOR DECK
 def test_deck_drops_the_netlist_cells(tmp_path):
-    agreement_bench = bench()
-    lines = agreement_bench.expand(agreement_bench.DECK, {"ladder", "preamp", "latch", "slice", "bias", "clockgen"},
-                                   tmp_path)
+    lines = blocks.expand(bench().DECK, {"ladder", "preamp", "latch", "slice", "bias", "clockgen"}, tmp_path)
     includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
     assert includes == [str(ROOT / "cells" / "flash.spice")]
     assert any('sim_args=["./encoder.vvp"]' in line for line in lines)
@@ -173,12 +171,11 @@ def test_deck_drops_the_netlist_cells(tmp_path):
 
 
 def test_deck_without_the_cosimulation_image_fails(tmp_path, monkeypatch):
-    agreement_bench = bench()
-    monkeypatch.setattr(agreement_bench, "ROOT", tmp_path)
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
     (tmp_path / "tb").mkdir()
     (tmp_path / "tb" / "deck.sp").write_text('* title\n.model x d_cosim sim_args=["$ROOT/build/encoder.vvp"]\n')
     with pytest.raises(RecordError, match="no cosimulation image"):
-        agreement_bench.expand(tmp_path / "tb" / "deck.sp", set(), tmp_path)
+        blocks.expand(tmp_path / "tb" / "deck.sp", set(), tmp_path)
 
 
 @pytest.mark.parametrize("value", ["3", "1.5", "one"])

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lahflash6 import model
+from lahflash6 import blocks, model
 from lahflash6.record import RecordError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -259,7 +259,7 @@ def test_parameter_figures():
 # ARRAY SWEEP
 def write_sweep(path, references, gain=8.0, clamp=0.6, lsb=LSB, vdda=1.2, vssa=0.0, swap=False):
     """wrdata file of a preamp array with tanh outputs balanced at the given references."""
-    level = np.linspace(-model.SWEEP_SPAN, model.SWEEP_SPAN, model.sweep_points())
+    level = np.linspace(-blocks.SWEEP_SPAN, blocks.SWEEP_SPAN, blocks.sweep_points())
     columns = {"v-sweep": level}
     output = clamp * np.tanh(gain * (level[:, None] - references[None, :]) / clamp)
     p, n = 0.8 + output / 2, 0.8 - output / 2
@@ -284,9 +284,9 @@ def references(shift=None):
 
 def sweeps_of(tmp_path, nominal, vdda, vssa, **options):
     return {
-        "nominal": model.read_sweep(write_sweep(tmp_path / "nominal.txt", nominal, **options)),
-        "vdda": model.read_sweep(write_sweep(tmp_path / "vdda.txt", vdda, vdda=1.21, **options)),
-        "vssa": model.read_sweep(write_sweep(tmp_path / "vssa.txt", vssa, vssa=0.01, **options)),
+        "nominal": blocks.read_sweep(write_sweep(tmp_path / "nominal.txt", nominal, **options)),
+        "vdda": blocks.read_sweep(write_sweep(tmp_path / "vdda.txt", vdda, vdda=1.21, **options)),
+        "vssa": blocks.read_sweep(write_sweep(tmp_path / "vssa.txt", vssa, vssa=0.01, **options)),
     }
 
 
@@ -294,7 +294,7 @@ def test_sweep_gives_thresholds_gains_and_sensitivities(tmp_path):
     offsets = np.zeros(model.PREAMPS)
     offsets[4], offsets[20] = 2e-3, -3e-3
     nominal = references(offsets)
-    points = model.preamp_points(sweeps_of(tmp_path, nominal, nominal + 0.5e-3, nominal - 0.2e-3))
+    points = blocks.preamp_points(sweeps_of(tmp_path, nominal, nominal + 0.5e-3, nominal - 0.2e-3))
 
     expected = np.empty(model.POINTS)
     expected[0::2] = nominal
@@ -308,7 +308,7 @@ def test_sweep_gives_thresholds_gains_and_sensitivities(tmp_path):
     # Interpolated latches sit above the direct ones, by half of one preamp's output a LSB away
     np.testing.assert_allclose(points["common_modes"][0::2], 0.8, atol=1e-6)
     assert points["common_modes"][1] == pytest.approx(0.8 + 0.3 * np.tanh(8 * LSB / 0.6), abs=1e-5)
-    top = 0.6 * np.tanh(8 * (model.SWEEP_SPAN - 31 * LSB) / 0.6)
+    top = 0.6 * np.tanh(8 * (blocks.SWEEP_SPAN - 31 * LSB) / 0.6)
     assert points["clamp_high"][62] == pytest.approx(top, rel=1e-6)
     assert points["clamp_low"][62] == pytest.approx(-0.6, abs=1e-3)
 
@@ -316,7 +316,7 @@ def test_sweep_gives_thresholds_gains_and_sensitivities(tmp_path):
 def test_swapped_outputs_fail(tmp_path):
     sweeps = sweeps_of(tmp_path, references(), references(), references(), swap=True)
     with pytest.raises(RecordError, match="crosses zero 0 times upwards"):
-        model.preamp_points(sweeps)
+        blocks.preamp_points(sweeps)
 
 
 def test_sweep_with_bias_off_the_rails_fails(tmp_path):
@@ -327,19 +327,19 @@ def test_sweep_with_bias_off_the_rails_fails(tmp_path):
     text[5] = " ".join(fields)
     path.write_text("\n".join(text) + "\n")
     with pytest.raises(RecordError, match="v\\(vbp\\) leaves the rails"):
-        model.read_sweep(path)
+        blocks.read_sweep(path)
 
 
 def test_truncated_sweep_fails(tmp_path):
     path = write_sweep(tmp_path / "sweep.txt", references())
     path.write_text("\n".join(path.read_text().splitlines()[:500]) + "\n")
     with pytest.raises(RecordError, match="499 rows, expected 1081"):
-        model.read_sweep(path)
+        blocks.read_sweep(path)
 
 
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(RecordError, match="no such table"):
-        model.read_sweep(tmp_path / "sweep.txt")
+        blocks.read_sweep(tmp_path / "sweep.txt")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -349,7 +349,7 @@ def test_missing_sweep_fails(tmp_path):
 ])
 def test_garbled_tables_fail(case, message):
     with pytest.raises(RecordError, match=message):
-        model.read_table(CASES / case, ["v-sweep", "v(p0)"])
+        blocks.read_table(CASES / case, ["v-sweep", "v(p0)"])
 
 
 # LATCH AND NOISE LOGS
@@ -358,7 +358,7 @@ def log_lines(case):
 
 
 def test_latch_log():
-    offsets, delay, undecided = model.read_latch_log(log_lines("model_latches.log"))
+    offsets, delay, undecided = blocks.read_latch_log(log_lines("model_latches.log"))
     assert offsets[0] == pytest.approx(-1.5e-3) and offsets[62] == pytest.approx(2.25e-3)
     assert delay == pytest.approx(358.5e-12) and undecided == 2
 
@@ -366,17 +366,17 @@ def test_latch_log():
 def test_truncated_latch_log_fails():
     lines = log_lines("model_latches.log")
     with pytest.raises(RecordError, match="latch_trip: 62 lines of 63"):
-        model.read_latch_log([line for line in lines if not line.startswith("latch_trip 40 ")])
+        blocks.read_latch_log([line for line in lines if not line.startswith("latch_trip 40 ")])
 
 
 def test_latch_outside_bracket_fails():
     lines = [line.replace("latch_trip 62 2000 2500", "latch_trip 62 23800 24000") for line in log_lines("model_latches.log")]
     with pytest.raises(RecordError, match="points 63 have latch trip points outside"):
-        model.read_latch_log(lines)
+        blocks.read_latch_log(lines)
 
 
 def test_noise_log():
-    preamp = model.read_noise_log(log_lines("model_noise.log"))
+    preamp = blocks.read_noise_log(log_lines("model_noise.log"))
     assert preamp["time_constant"] == pytest.approx(2.114e-9)
     assert preamp["noise_rms"] == pytest.approx(1394.2e-6 / 8.74, rel=1e-3)
 
@@ -384,44 +384,44 @@ def test_noise_log():
 def test_silent_poly_resistor_fails():
     lines = [line.replace("rppd_noise 0 1.00245", "rppd_noise 0 0") for line in log_lines("model_noise.log")]
     with pytest.raises(RecordError, match="rppd resistor gives 0 of its thermal noise"):
-        model.read_noise_log(lines)
+        blocks.read_noise_log(lines)
 
 
 def test_garbled_noise_log_fails():
     lines = [line.replace("held_noise 0 1394.2", "held_noise 0 nan%") for line in log_lines("model_noise.log")]
     with pytest.raises(RecordError, match="unreadable line"):
-        model.read_noise_log(lines)
+        blocks.read_noise_log(lines)
 
 
 # NGSPICE RUNS
 @pytest.fixture
-def blocks(tmp_path):
+def runs(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    return model.Blocks(header, netlist, tmp_path / "run", 1.2)
+    return blocks.Blocks(header, netlist, tmp_path / "run", 1.2)
 
 
-def test_deck_that_ends_runs(blocks):
-    lines = blocks.run("good", blocks.deck("good", ["r1 a 0 1k", "i1 0 a 1m", ".control", "op", "let va = v(a)",
-                                                    "echo value 0 $&va", f"echo {model.DONE}", ".endc"]))
-    assert model.read_values(lines, "value", 1)[0, 0] == pytest.approx(1.0)
+def test_deck_that_ends_runs(runs):
+    lines = runs.run("good", runs.deck("good", ["r1 a 0 1k", "i1 0 a 1m", ".control", "op", "let va = v(a)",
+                                                    "echo value 0 $&va", f"echo {blocks.DONE}", ".endc"]))
+    assert blocks.read_values(lines, "value", 1)[0, 0] == pytest.approx(1.0)
 
 
-def test_deck_with_error_fails(blocks):
+def test_deck_with_error_fails(runs):
     with pytest.raises(RecordError, match="bad.log"):
-        blocks.run("bad", blocks.deck("bad", ["r1 a 0 1k", ".control", "op", "let x = v(nowhere)",
-                                              f"echo {model.DONE}", ".endc"]))
+        runs.run("bad", runs.deck("bad", ["r1 a 0 1k", ".control", "op", "let x = v(nowhere)",
+                                              f"echo {blocks.DONE}", ".endc"]))
 
 
-def test_deck_without_end_mark_fails(blocks):
+def test_deck_without_end_mark_fails(runs):
     with pytest.raises(RecordError, match="no end mark"):
-        blocks.run("short", blocks.deck("short", ["r1 a 0 1k", ".control", "op", ".endc"]))
+        runs.run("short", runs.deck("short", ["r1 a 0 1k", ".control", "op", ".endc"]))
 
 
 def test_missing_header_fails(tmp_path):
     with pytest.raises(RecordError, match="no such file"):
-        model.Blocks(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2)
+        blocks.Blocks(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2)
 
 
 # SCHEMATIC OR DRAWN SLICE
@@ -440,20 +440,212 @@ X20 xd1_t1 xd1_gp xd1_fa vssa sg13_lv_nmos w=6u l=0.8u ng=2
 def test_a_schematic_slice_keeps_its_hierarchy_and_its_own_preamp(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(SCHEMATIC_NETLIST)
-    assert not model.flat_slice(netlist)
-    assert model.preamp_source(netlist) == []
-    assert model.latch_gate(netlist, "xs", "xd1", "gp") == "xs.xd1.gp"
+    assert not blocks.flat_slice(netlist)
+    assert blocks.preamp_source(netlist) == []
+    assert blocks.latch_gate(netlist, "xs", "xd1", "gp") == "xs.xd1.gp"
 
 
 def test_a_flat_extraction_reads_the_schematic_preamp_and_flat_names(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(FLAT_NETLIST)
-    assert model.flat_slice(netlist)
-    assert model.preamp_source(netlist) == [f".include {model.PREAMP_CELL}"]
-    assert model.PREAMP_CELL.is_file()
-    assert model.latch_gate(netlist, "xs", "xd1", "gn") == "xs.xd1_gn"
+    assert blocks.flat_slice(netlist)
+    assert blocks.preamp_source(netlist) == [f".include {blocks.PREAMP_CELL}"]
+    assert blocks.PREAMP_CELL.is_file()
+    assert blocks.latch_gate(netlist, "xs", "xd1", "gn") == "xs.xd1_gn"
 
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
-        model.flat_slice(tmp_path / "none.spice")
+        blocks.flat_slice(tmp_path / "none.spice")
+
+
+# DRAWN SLICE'S OWN TRIP POINTS
+def test_offset_log():
+    values = blocks.read_offset_log(log_lines("model_offset.log"))
+    np.testing.assert_allclose(values, [0.1875e-3, -0.0625e-3, -0.1875e-3, -0.0625e-3])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if not line.startswith("bridge_mv")], "printed no bridge_mv"),
+    (lambda lines: [line.replace("= -0.1875", "= failed") for line in lines], "direct_second failed"),
+    (lambda lines: lines + ["interpolated_mv = 0.5"], "interpolated_mv is printed twice"),
+    # Cut off after interpolated_mv: both points that follow are named
+    (lambda lines: lines[:4], "printed no direct_second_mv, bridge_mv$"),
+    (lambda lines: lines[:2], "printed no interpolated_mv, direct_second_mv, bridge_mv$"),
+    (lambda lines: [], "printed no direct_first_mv, interpolated_mv, direct_second_mv, bridge_mv$"),
+])
+def test_broken_offset_log_fails(edit, message):
+    with pytest.raises(RecordError, match=message):
+        blocks.read_offset_log(edit(log_lines("model_offset.log")))
+
+
+def test_slice_period_puts_the_bridge_on_every_fourth_point():
+    values = blocks.slice_period([1.0, 2.0, 3.0, 4.0])
+    assert values.shape == (model.POINTS,)
+    assert list(values[:8]) == [1, 2, 3, 4, 1, 2, 3, 4]
+    # Bridges are I_1 of each slice at thresholds 4, 8, ..., 60, and the top point is D_31
+    assert np.all(values[3::4] == 4) and len(values[3::4]) == 15
+    assert values[62] == 3
+    with pytest.raises(RecordError, match="3 trip points"):
+        blocks.slice_period([1.0, 2.0, 3.0])
+
+
+def test_the_static_part_is_taken_off_once(tmp_path, monkeypatch):
+    runs = blocks.Blocks(*headers(tmp_path, mismatch=False), tmp_path / "run", 1.2)
+    monkeypatch.setattr(blocks.Blocks, "run", lambda self, name, text: log_lines("model_offset.log"))
+    monkeypatch.setattr(blocks, "project_deck", lambda *arguments: "")
+    static = np.full(model.POINTS, 0.05e-3)
+    drawn = blocks.drawn_trip_points(runs, static)
+    np.testing.assert_allclose(drawn["added"], np.array([0.1375, -0.1125, -0.2375, -0.1125]) * 1e-3)
+
+
+def headers(tmp_path, mismatch=True):
+    section = "_mismatch" if mismatch else ""
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(f"* corner\n.lib /kit/cornerMOSlv.lib mos_ss{section}\n.lib /kit/cornerRES.lib res_wcs{section}\n"
+                      ".lib /kit/cornerDIO.lib dio_ss\n.option seed=1\n")
+    netlist.write_text("* cells\n")
+    return header, netlist
+
+
+def test_mismatch_sections_are_replaced_by_the_plain_ones(tmp_path):
+    runs = blocks.Blocks(*headers(tmp_path), tmp_path / "run", 1.2)
+    assert runs.mismatched()
+    plain = runs.without_mismatch()
+    assert plain is not runs and not plain.mismatched()
+    assert plain.folder != runs.folder
+    text = plain.header.read_text()
+    assert "mos_ss\n" in text and "res_wcs\n" in text and "dio_ss\n" in text and "_mismatch" not in text
+
+
+def test_a_header_without_mismatch_is_kept(tmp_path):
+    runs = blocks.Blocks(*headers(tmp_path, mismatch=False), tmp_path / "run", 1.2)
+    assert not runs.mismatched()
+    assert runs.without_mismatch() is runs
+
+
+def test_drawn_offsets_move_the_trip_points_in_both_signs():
+    parameters = model.Parameters.ideal(LSB)
+    ideal = parameters.trip_points()
+    shift = np.zeros(model.POINTS)
+    shift[0], shift[2] = 0.3 * LSB, -0.3 * LSB
+    parameters.drawn_offsets = shift
+    np.testing.assert_allclose(parameters.trip_points() - ideal, shift)
+
+    # Threshold 1 moves up, so a level 0.2 LSB above it no longer counts it;
+    # threshold 3 moves down, so a level 0.2 LSB below it now does.
+    above_first = (1 - 32 + 0.2) * LSB
+    below_third = (3 - 32 - 0.2) * LSB
+    assert model.convert(parameters, dc(above_first), 4, noise=False).tolist() == [0] * 4
+    assert model.convert(parameters, dc(below_third), 4, noise=False).tolist() == [3] * 4
+    assert model.convert(model.Parameters.ideal(LSB), dc(above_first), 4, noise=False).tolist() == [1] * 4
+    assert model.convert(model.Parameters.ideal(LSB), dc(below_third), 4, noise=False).tolist() == [2] * 4
+
+
+# INPUT NETWORK
+def test_input_log():
+    network = blocks.read_input_log(log_lines("model_input.log"))
+    assert network["time_constant"] == pytest.approx(1498.03e-12, rel=1e-4)
+    assert network["spread"] == pytest.approx(0.2e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if not line.startswith("input_pole 2")], "input_pole: 2 lines of 3"),
+    (lambda lines: [line.replace("input_pole 1 0.999947 1498.16", "input_pole 1 0.999947 x") for line in lines],
+     "unreadable line"),
+    (lambda lines: [line.replace("input_pole 0 0.999947", "input_pole 0 0.5") for line in lines], "no usable pole"),
+])
+def test_broken_input_log_fails(edit, message):
+    with pytest.raises(RecordError, match=message):
+        blocks.read_input_log(edit(log_lines("model_input.log")))
+
+
+def stepped(level_from, level_to, at):
+    return lambda time: np.where(time < at, level_from, level_to)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_input_pole_known_answer(direction):
+    # A step of 40 LSB at sample 2; sample 3 comes one period later and sees
+    # 1 - exp(-T/tau) of it through the input pole, with a fast preamp.
+    tau, period = 2e-9, 1 / model.CLOCK
+    parameters = model.Parameters.ideal(LSB, time_constant=1e-12)
+    parameters.input_time_constant = tau
+    start, end = -20.25 * LSB * direction, 20.25 * LSB * direction
+    codes = model.convert(parameters, stepped(start, end, 2 * period), 6, noise=False, substeps=512)
+    reached = start + (end - start) * (1 - np.exp(-period / tau))
+    expected = int(np.sum(model.ideal_thresholds(LSB) < reached))
+    assert codes[3] == expected
+    assert codes[5] == (52 if direction > 0 else 11)
+    without = model.Parameters.ideal(LSB, time_constant=1e-12)
+    assert model.convert(without, stepped(start, end, 2 * period), 6, noise=False, substeps=512)[3] == codes[5]
+
+
+def preamp_step_codes(time_constant, start, end, samples, gain=8.0, clamp=0.6):
+    """Codes of an ideal array after a step at sample 2, from the pole's closed form:
+    each latch input leaves its clipped value before the step, x0 = clip(A (start - T)),
+    for its clipped value after it, x1 = clip(A (end - T)), as x1 + (x0 - x1) exp(-t/tau),
+    t counted from the step. Nothing resets the preamp between conversions."""
+    period = 1 / model.CLOCK
+    thresholds = model.ideal_thresholds(LSB)
+    before = np.clip(gain * (start - thresholds), -clamp, clamp)
+    after = np.clip(gain * (end - thresholds), -clamp, clamp)
+    codes = []
+    for sample in range(samples):
+        x = before if sample <= 2 else after + (before - after) * np.exp(-(sample - 2) * period / time_constant)
+        codes.append(int(np.sum(x > 0)))
+    return codes
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("periods", [1, 2])
+def test_the_preamp_state_runs_on_between_conversions(direction, periods):
+    # The drawn slice has no preamp reset, so the clipped preamp's pole carries a
+    # full-scale step over several conversions: with tau = T, up the codes read
+    # 11 11 11 46 50 51 52 52 and down 52 52 52 17 13 12 11 11.
+    period = 1 / model.CLOCK
+    start, end = -20.25 * LSB * direction, 20.25 * LSB * direction
+    expected = preamp_step_codes(periods * period, start, end, 8)
+    parameters = model.Parameters.ideal(LSB, time_constant=periods * period)
+    codes = model.convert(parameters, stepped(start, end, 2 * period), 8, noise=False)
+    assert codes.tolist() == expected
+    if periods == 1:
+        assert expected == ([11, 11, 11, 46, 50, 51, 52, 52] if direction > 0 else [52, 52, 52, 17, 13, 12, 11, 11])
+    # A pole started from zero each period would read the final code at once, and
+    # half or twice the time constant reads other codes.
+    final = 52 if direction > 0 else 11
+    assert codes[3] != final
+    assert expected != preamp_step_codes(2 * periods * period, start, end, 8)
+    assert expected != preamp_step_codes(periods * period / 2, start, end, 8)
+
+
+# PARAMETER FILE
+def test_parameters_survive_their_file(tmp_path):
+    parameters = model.Parameters.ideal(LSB)
+    parameters.drawn_offsets = blocks.slice_period([1e-4, -2e-4, 3e-4, -4e-4])
+    parameters.input_time_constant = 1.5e-9
+    parameters.sampling_delay = 226e-12
+    path = tmp_path / "parameters.json"
+    model.write_parameters(path, parameters)
+    again = model.read_parameters(path)
+    for name in model.ARRAYS:
+        np.testing.assert_array_equal(getattr(again, name), getattr(parameters, name))
+    for name in model.SCALARS:
+        assert getattr(again, name) == getattr(parameters, name)
+
+
+def test_broken_parameter_files_fail(tmp_path):
+    path = tmp_path / "parameters.json"
+    with pytest.raises(RecordError, match="no such parameter file"):
+        model.read_parameters(path)
+    model.write_parameters(path, model.Parameters.ideal(LSB))
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(RecordError, match="not a parameter file"):
+        model.read_parameters(path)
+    path.write_text(text.replace('"input_time_constant"', '"input_tau"'))
+    with pytest.raises(RecordError, match="no parameter input_time_constant"):
+        model.read_parameters(path)
+    path.write_text(text.replace('"lsb": 0.0078125', '"lsb": "x"'))
+    with pytest.raises(RecordError, match="not numeric"):
+        model.read_parameters(path)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lahflash6 import model
+from lahflash6 import blocks, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = 0.25 / 32
@@ -50,7 +50,7 @@ def test_sampling_delay_against_the_quantiser():
 def test_noise_is_referred_through_the_held_gain():
     # The held gain (3.6) is well under the DC gain (8.74), as when the switches attenuate.
     lines = (CASES / "model_noise_held_gain.log").read_text().splitlines()
-    preamp = model.read_noise_log(lines)
+    preamp = blocks.read_noise_log(lines)
     assert preamp["gain"] == pytest.approx(8.73994)
     assert preamp["noise_rms"] == pytest.approx(1394.2e-6 / 3.6, rel=1e-3)
     assert preamp["time_constant"] == pytest.approx(2.114e-9)
