@@ -131,6 +131,17 @@ def sweep_points():
     return int(round(2 * SWEEP_SPAN / SWEEP_STEP)) + 1
 
 
+# The bench's ladder ends, through 10 ohm, and its bias current.
+REFERENCE_PINS = [
+    "vrefh_dc vrefh_src 0 0.925",
+    "vrefl_dc vrefl_src 0 0.675",
+    "rrefh vrefh_src vrefh 10",
+    "rrefl vrefl_src vrefl 10",
+    "ibias_dc 0 ibias 20u",
+    "ribias ibias 0 10meg",
+]
+
+
 def array_circuit(supply_step=False):
     """Ladder, bias and the 32 preamps, with the input and reference pins driven as in the benches."""
     lines = [
@@ -138,12 +149,7 @@ def array_circuit(supply_step=False):
         "vdda_dc vdda_src 0 {vdd}",
         "vdda_step vdda vdda_src 0",
         "vssa_step vssa 0 0",
-        "vrefh_dc vrefh_src 0 0.925",
-        "vrefl_dc vrefl_src 0 0.675",
-        "rrefh vrefh_src vrefh 10",
-        "rrefl vrefl_src vrefl 10",
-        "ibias_dc 0 ibias 20u",
-        "ribias ibias 0 10meg",
+        *REFERENCE_PINS,
         "",
         "* INPUT",
         "vdiff diff 0 0",
@@ -668,12 +674,7 @@ def input_circuit():
         "* SUPPLIES, REFERENCES AND BIAS",
         "vdda vdda 0 {vdd}",
         "vssa vssa 0 0",
-        "vrefh_dc vrefh_src 0 0.925",
-        "vrefl_dc vrefl_src 0 0.675",
-        "rrefh vrefh_src vrefh 10",
-        "rrefl vrefl_src vrefl 10",
-        "ibias_dc 0 ibias 20u",
-        "ribias ibias 0 10meg",
+        *REFERENCE_PINS,
         "",
         "* CLOCK HELD IN TRACK",
         "* The isolation switches are closed, as they are up to the sampling instant.",

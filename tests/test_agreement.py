@@ -167,7 +167,7 @@ def test_deck_drops_the_netlist_cells(tmp_path):
     assert includes == [str(ROOT / "cells" / "flash.spice")]
     assert any('sim_args=["./encoder.vvp"]' in line for line in lines)
     assert (tmp_path / "encoder.vvp").is_file()
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 100p {tstop}"]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 200p {tstop}"]
 
 
 def test_deck_without_the_cosimulation_image_fails(tmp_path, monkeypatch):
