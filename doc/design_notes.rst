@@ -808,9 +808,72 @@ listed as ``sndr_stretch`` in ``signoff/pending``, and no design work has gone
 into it.
 
 The model takes one time constant for all points, one sampling instant and DC
-supply sensitivities. It takes no overload recovery, no input-network pole and
-not the drawn slice's mismatch-free trip points, which ``model_follows_slice`` and
-``model_tests`` in ``signoff/pending`` record.
+supply sensitivities.
+
+Model against the drawn slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since 3aac56d the model takes two more things from block runs of the corner it
+models, and nothing from the step bench. The drawn slice's mismatch-free trip
+points of D_0, I_0, D_1 and the bridge latch come from the offset deck run
+without mismatch (two extracted slices), less the model's own static trip points
+of the same four points, and are added to every slice. The input network's pole
+comes from an AC run of the whole array behind 200 ohm a side, read at three
+slices of the input strap. The block runs stand in ``lahflash6/blocks.py`` and
+the equations in ``lahflash6/model.py``. The drawn preamp has no reset (K1), so
+the model's pole runs on between conversions, and a clipped preamp carries a
+step into the following conversions through it. That pole is the small-signal
+one: the slower pull-back of a clipped output near vdda (G2) is not in the
+model.
+
+Runs of 2026-12-24 at typical only, on the merged extraction of the drawn slice,
+from the model's working tree before it was committed as 3aac56d, on the cells of
+a89f4cc (before the wider phase drivers):
+
+* Model bench, three mismatch samples: 34.44 to 34.56 dB, 2.6 to 3.0 minutes a
+  sample (1.4 to 1.6 before, the extra being the offset deck's bisection). Input
+  time constant 1.50 ns, the same to 0.2 ps at each strap node read. Drawn trip
+  points added: D_0 +0.200, I_0 -0.052, D_1 -0.175, I_1 -0.052 mV (offset deck
+  +0.1875, -0.0625, -0.1875, -0.0625 mV in bisection steps of 0.125 mV).
+* Agreement bench, both segments: 100 % equal and 0 LSB apart, and the ideal
+  quantiser also 100 % and 0 LSB. Preamp time constant 2.83 ns, sampling delay
+  229 ps, largest trip point shift 0.19 mV. Block runs 184 s and the transistor
+  segment 31 minutes each, with nine runs on the eight cores. Every level lies a
+  quarter LSB (1.9 mV) from a threshold and no mismatch-free trip point moves by
+  more than 0.2 mV, so this row still cannot tell the model from an ideal
+  quantiser; it would see a trip point moved by more than a quarter LSB, as the
+  first drawn slice's D_0 was.
+* ``make model-step`` at typical: the model's codes equal the transistor codes
+  at all 19 conversions after the warm-up, 0 0 1 62 63 63 63 63 63 63 62 1 0 0 0
+  0 0 0 0. Both read the second conversion after the up step 1 LSB short and
+  after the down step 1 LSB high, the step row's limit. In the model D_31's latch
+  input at that conversion is -2.4 mV where it settles at +31.2 mV; with the
+  input pole taken out, or with an instant preamp, it reads 63, so the error is
+  the two poles together, and the decision lies about 0.04 LSB from the other
+  code.
+* ``make model-step`` at slow and fast on 3aac56d (the cells of f025db8), with
+  the model's block runs without mismatch at the same corner:
+
+  ================= ==== ==== ==== ====== ====== ====== =====
+  Run               Up 1 Up 2 Up 3 Down 1 Down 2 Down 3 Equal
+  ================= ==== ==== ==== ====== ====== ====== =====
+  slow, transistors 1    60   63   62     3      0
+  slow, model       3    63   63   60     0      0      79 %
+  fast, transistors 0    63   63   63     0      0
+  fast, model       1    63   63   62     0      0      89 %
+  ================= ==== ==== ==== ====== ====== ====== =====
+
+  The first conversion samples 0.25 ns after the step begins, while the input
+  moves about 60 LSB in its 0.5 ns edge, so 1 to 2 LSB there is about 10 to 20 ps
+  of sampling instant. The second conversion at slow is the finding: the
+  transistors read 3 LSB short in both directions, the step row's miss (G2), and
+  the model has recovered, because its one small-signal pole does not follow a
+  clipped output that its tail pulls back against the bleed and the cross-coupled
+  load. That recovery has to come from a block run (H5), and it is not built;
+  ``model_follows_slice`` in ``signoff/pending`` records it. The model bench's
+  own figures at slow in that run: 36.01 dB with no mismatch, time constant
+  2.38 ns, input time constant 1.49 ns, sampling delay 343 ps, drawn trip
+  points +0.08, +0.03, -0.05 and +0.04 mV.
 
 A preamp tail at half length was the first planted fault tried and gave 34.9 and
 35.5 dB (model, 2 samples), so the row does not see it: the two tails feed pairs

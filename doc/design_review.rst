@@ -318,6 +318,23 @@ added G1 to G8 and H1 to H5, and the preamp reset added K1.
        extracted phase wiring. The phase drivers were widened for it.
      - clock rows at every corner on the drawn line; every converter bench
        through the strap sections; DRC of the slice
+   * - G4
+     - With no mismatch and every ramp level a quarter LSB from a threshold, an
+       ideal quantiser scored as the model did, so the agreement row could not
+       tell them apart. The model also lacked the drawn slice's mismatch-free
+       trip points, and its one pole recovered from a full-scale step within a
+       period.
+     - serious
+     - The model adds the drawn slice's mismatch-free trip points and the input
+       network's pole, both from block runs, and the agreement bench prints the
+       ideal quantiser's figure beside the model's (both 100 % at typical).
+       ``make model-step`` compares model and transistor codes after the steps:
+       equal at typical, and at slow the model recovers a conversion before the
+       transistors do, since the clipped preamp's large-signal recovery is not
+       in it. That part stays open.
+     - agreement bench in CI; ``make model-step`` at the three corners,
+       recorded in doc/design_notes.rst; listed as ``model_follows_slice`` in
+       signoff/pending
    * - G5
      - Flipping the sign of the sampling delay, referring the comparator noise
        through the DC gain in place of the held gain, and taking the SFDR
@@ -384,6 +401,17 @@ added G1 to G8 and H1 to H5, and the preamp reset added K1.
      - serious
      - Edge dummies inside the slice; every latch pair within 0.3 fF.
      - ``make balance`` on the extraction, recorded in doc/design_notes.rst
+   * - H5
+     - A recovery term fitted to the step bench's codes would pass
+       ``make model-step`` by construction, and, if the remaining step error were
+       the input's own pole, it would bias the SNDR.
+     - serious
+     - No model parameter comes from the step bench: the input pole comes from
+       an AC run of the array behind 200 ohm (1.50 ns at typical), and the
+       recovery of a clipped output, not yet modelled, must come from a block
+       run as well.
+     - tests/test_model_step.py (input-pole known answer); ``make model-step``
+       stays an independent check
    * - K1
      - The hold-phase reset lifts the low output of every clipped preamp, whose
        input device is near triode at slow. Near either end of the range 31
