@@ -88,26 +88,33 @@ Supply rails alone
 
 ``make supply-rails CORNER=...`` runs both segments with four passes (quiet, in
 phase, vdda alone, vssa alone) through ``tb/rails.toml``, which doubles the
-bench's time limit. None of the runs below was made on the mirrored slice,
-which ``supply_rails`` in ``signoff/pending`` records. Codes moved against the
-quiet pass of the same run:
+bench's time limit. Codes moved against the quiet pass of the same run, on the
+mirrored slice (extracted, merged) with the schematic ladder, bias and clock
+driver:
 
-========== ============================== ========= ========== ========== =========
-Corner     Cells (schematic)              Segment   In phase   vdda alone vssa alone
-========== ============================== ========= ========== ========== =========
-typical    first latch, 2026-12-22        1         2 by 1 LSB 1 by 1 LSB none
-typical    first latch, 2026-12-22        2         1 by 1 LSB 1 by 1 LSB 1 by 1 LSB
-fast       1 µm PMOS switches, 2026-12-23 1 and 2   none       none       none
-slow       wider phase drivers, a4c22ca   1         none       1 by 1 LSB none
-slow       wider phase drivers, a4c22ca   2         1 by 1 LSB 1 by 1 LSB none
-========== ============================== ========= ========== ========== =========
+========== ============ ========= ========== ========== ==========
+Corner     Commit       Segment   In phase   vdda alone vssa alone
+========== ============ ========= ========== ========== ==========
+typical    f025db8      1 and 2   none       none       none
+slow       f025db8      1         none       none       none
+slow       f025db8      2         1 by 1 LSB none       none
+fast       a89f4cc      1 and 2   none       none       none
+========== ============ ========= ========== ========== ==========
 
-No code moved by more than 1 LSB, which meets the limit with no margin. Every
-quiet pass had no error, missing code or reversal. At fast the power was 10.53
-and 10.55 mW and each segment took about 85 minutes. At slow the first runs
-stopped at the ramp's 95-minute limit before the fourth pass, so the target now
-goes through ``tb/rails.toml``. Run alone, each slow segment took 98 minutes and
-drew 7.05 and 7.06 mW. The fast run predates the wider phase drivers.
+Every quiet pass had no error, missing code or reversal. Analog power 10.03 and
+10.04 mW at typical, 8.14 mW at slow and 12.12 and 12.13 mW at fast; the power
+row is the specification's at 1.2 V and 27 C only, but ``signoff sim`` at one
+corner prints it there too, as a miss at fast. The fast run was made on a89f4cc,
+before the l and lb drivers were widened (f025db8), and was not repeated. At
+slow in segment 2 the input pair of preamp 0 has 64 mV of drain-source voltage
+left, the least of any run. The runs were of 2026-12-24 on the ramp deck's
+100 ps steps; each segment took about 85 minutes at fast, 112 at typical and 120
+at slow while four to nine runs shared the eight cores.
+
+Earlier runs, on the schematic slice and earlier cells, moved at most 1 LSB as
+well: at typical with the first latch (2026-12-22) two codes in phase and one
+with each rail alone; at slow with the first wider drivers (a4c22ca) one code
+in phase and one with vdda alone.
 
 Step settling (pending)
 ~~~~~~~~~~~~~~~~~~~~~~~
