@@ -95,43 +95,43 @@ Each figure is marked by where it comes from. Schematic figures are
 transistor-level ngspice runs of the hand-written cells. Figures marked drawn
 slice come from the converter benches with the drawn slice's capacitance
 extraction (parallel fingers merged) in place of each slice, and the ladder,
-bias, clock driver and bridge latches from their schematics, with a 6 fF strap
-estimate on each bridge latch input. Model figures are from the behavioural model
+bias, clock driver and bridge latches from their schematics, with equal input stubs on
+each bridge latch. Model figures are from the behavioural model
 in ``lahflash6/model.py``, whose parameters come from block simulations at the
 same corner and mismatch sample (the preamp bandwidth and noise on the drawn
-slice). Every figure is from one run of ``.ci/run`` on 2026-12-23, on a clean
-clone of commit 607d7d3 with an empty HOME (``signoff run`` on
-``signoff/lahflash6.toml`` and ``signoff/slice.toml``). ``signoff/slice.toml``
-ended ``SIGNOFF OPEN``. ``signoff/lahflash6.toml`` ended ``SIGNOFF FAIL`` on the
-model agreement row, which now stands in ``signoff/pending``. No run has been
-made since.
+slice). Every figure is from one run of ``.ci/run`` on 2026-12-24, on a clean
+clone of commit 2860e53 with an empty HOME (``signoff run`` on
+``signoff/lahflash6.toml`` and ``signoff/slice.toml``). Both ended
+``SIGNOFF OPEN`` on the rows of ``signoff/pending``. The LSB at the pins was
+7.625 mV at typical.
 
 .. csv-table::
    :header: "Row", "Limit", "Typical", "Slow", "Fast", "From", "Bench"
    :widths: 34, 9, 9, 9, 9, 10, 20
 
-   "Ramp, largest error", "≤ 1 LSB", "1", "0", "1", "drawn slice", "ramp, both segments"
+   "Ramp, largest error", "≤ 1 LSB", "0", "0", "0", "drawn slice", "ramp, both segments"
    "Ramp, missing codes", "0", "0", "0", "0", "drawn slice", "ramp, both segments"
    "Ramp, code reversals", "0", "0", "0", "0", "drawn slice", "ramp, both segments"
    "Ramp at 100 MS/s, missing codes (stretch)", "0", "0", "", "", "drawn slice", "ramp, one pass"
    "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "1", "0", "drawn slice", "ramp, pass 2"
-   "Step, error of the second conversion (pending)", "≤ 1 LSB", "1", "3", "1", "drawn slice", "step"
-   "Analog power at 80 MS/s", "≤ 12 mW", "9.28", "", "", "drawn slice", "ramp, quiet pass"
-   "Offset σ, first direct point", "≤ 2 mV", "1.71", "1.66", "1.78", "drawn slice", "offset, 30 samples"
-   "Offset σ, interpolated point", "≤ 2 mV", "1.06", "1.03", "1.21", "drawn slice", "offset, 30 samples"
-   "Offset σ, second direct point", "≤ 2 mV", "1.49", "1.48", "1.56", "drawn slice", "offset, 30 samples"
-   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.25", "34.57", "34.52", "model", "model, 3 samples"
-   "Model codes equal to the transistor ramp's (pending)", "≥ 95 %", "88.06", "", "", "model and drawn slice", "agreement, both segments"
-   "Largest model and transistor code difference", "≤ 1 LSB", "1", "", "", "model and drawn slice", "agreement, both segments"
-   "Bias loop phase margin", "≥ 60°", "69.9", "77.1", "66.9", "schematic", "loop"
+   "Step, error of the second conversion (pending)", "≤ 1 LSB", "1", "3", "0", "drawn slice", "step"
+   "Analog power at 80 MS/s", "≤ 12 mW", "10.04", "", "", "drawn slice", "ramp, quiet pass"
+   "Offset σ, first direct point", "≤ 2 mV", "1.18", "1.19", "1.20", "drawn slice", "offset, 30 samples"
+   "Offset σ, interpolated point", "≤ 2 mV", "1.34", "1.36", "1.43", "drawn slice", "offset, 30 samples"
+   "Offset σ, second direct point", "≤ 2 mV", "1.68", "1.70", "1.76", "drawn slice", "offset, 30 samples"
+   "Trip point without mismatch, worst of D_0, I_0, D_1, bridge", "±0.5 mV", "0.19", "0.06", "0.31", "drawn slice", "offset, no mismatch"
+   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.44", "34.63", "34.58", "model", "model, 3 samples"
+   "Model codes equal to the transistor ramp's", "≥ 95 %", "100", "", "", "model and drawn slice", "agreement, both segments"
+   "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and drawn slice", "agreement, both segments"
+   "Bias loop phase margin", "≥ 60°", "69.8", "77.1", "66.8", "schematic", "loop"
    "Bias loop start-up to 5 mV", "≤ 2000 ns", "642", "529", "773", "schematic", "startup"
    "Preamp gain at mid-scale", "≥ 6", "8.10", "7.98", "6.59", "schematic", "preamp"
-   "Preamp gain at the top of the range", "≥ 6", "7.86", "6.88", "6.66", "schematic", "preamp"
-   "Preamp time constant, two latches a side", "≤ 2.5 ns", "2.45", "2.06", "2.48", "schematic", "preamp"
-   "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "3.04", "2.77", "3.41", "schematic", "latch_offset, 30 samples"
-   "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.41", "2.71", "2.33", "schematic", "latch"
-   "Slowest clock phase edge", "≤ 100 ps", "67.9", "86.8", "61.5", "schematic", "clockgen"
-   "Clock phase skew across the array", "≤ 20 ps", "5.8", "5.3", "5.9", "schematic", "clockgen"
+   "Preamp gain at the top of the range", "≥ 6", "7.85", "6.88", "6.66", "schematic", "preamp"
+   "Preamp time constant, drawn wiring (pending)", "≤ 2.5 ns", "2.96", "2.49", "2.98", "schematic", "preamp"
+   "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "3.06", "2.79", "3.40", "schematic", "latch_offset, 30 samples"
+   "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.39", "2.68", "2.31", "schematic", "latch"
+   "Slowest clock phase edge on the drawn line", "≤ 100 ps", "71.9", "90.9", "62.0", "schematic", "clockgen"
+   "Clock phase skew across the array", "≤ 20 ps", "14.3", "14.2", "14.2", "schematic", "clockgen"
    "Largest ladder tap error", "≤ 0.1 LSB", "2.6e-6", "2.6e-6", "2.5e-6", "schematic", "ladder"
    "Logic bench, failed checks", "0", "0", "", "", "RTL", "logic, 131,194 checks"
    "Unknown output bits after reset", "0", "0", "", "", "RTL", "logic, reset test"
@@ -148,24 +148,31 @@ columns.
 Open items
 ----------
 
+Each stands in ``signoff/pending`` with its best figure, and
+``doc/design_notes.rst`` holds the attempts.
+
 * The latch decides a 1 mV input in 2.3 to 2.7 ns against the 1 ns of the
   latch row. Its trickle-fed first stage, which meets the offset rows, is the
-  slower one, and three attempts are recorded in ``doc/design_notes.rst``. The
-  ramp and offset rows are met with this latch.
-* The offset rows are met on the drawn slice. Its preamp time constant is
-  3.05 ns against 2.5 ns, since each preamp output carries 34 to 37 fF of
-  wiring against the 6 fF it was sized for.
-* The step row is missed at slow on the drawn slice (3 LSB). The high preamp
-  output slews back from near vdda at about 10 µA against the bleed, and a reset
-  across the preamp outputs in the hold phase met the row in a trial that is not
-  yet drawn.
-* The model and the transistor ramp agree at 88 % against 95 %. The ramp reads
-  one code low a quarter LSB above every slice's first direct point.
-* The SNDR stretch goal of 35 dB is missed at every corner by the worst of the
-  three samples (34.25 to 34.57 dB).
-* The rail-alone supply passes and the crossing runs are outside CI and were
-  run on the schematic slice. Their results, misses included, are in
-  ``doc/design_notes.rst``.
+  slower one; four attempts are recorded. The ramp and offset rows are met with
+  this latch, and no decision error was seen.
+* The step row is missed at slow (3 LSB after both the up and the down step).
+  The high preamp output is pulled back from near vdda by its tail against its
+  bleed and its cross-coupled load. A hold-phase reset across the preamp outputs
+  reached 2 LSB but kicked the input line and was taken out; clamps across the
+  outputs were tried and recorded.
+* The preamp time constant reads 2.96 and 2.98 ns at typical and fast on the
+  preamp bench with the drawn wiring and 2.56 to 3.05 ns on the extracted slice,
+  against 2.5 ns: each output carries 34
+  to 37 fF of wiring against the 6 fF it was sized for.
+* The model takes no large-signal recovery of a clipped preamp output, so after
+  a full-scale step at slow it reads the final code one conversion before the
+  transistors do (``make model-step``). The agreement row is met, but an ideal
+  quantiser meets it too.
+* The SNDR stretch goal of 35 dB is missed at every corner (model); the model
+  puts it at a trip-point σ near 1.0 mV, about twice the input devices' area.
+* Outside CI: the crossing runs miss the preamp gain at the two hot 1.08 V
+  crossings (5.70 at worst) and the latch decision at all five, and the fast
+  rail-alone run was made before the last widening of the phase drivers.
 
 Plots
 -----

@@ -170,6 +170,17 @@ bias block's replica, so that a small device is driven hard in overload.
 Run times
 ~~~~~~~~~
 
+The sign-off run of 2860e53 (2026-12-24) took 112 minutes, above the plan's 95:
+the six ramps ran 42 to 56 minutes and the agreement about 33 after them, so the
+spec check took 91 minutes, and the planted faults 17 (7 before), since each
+model run now bisects the drawn slice's trip points (about 3 minutes a run
+against 1.5). The same ramp segment ran about 27 % slower a time point on this
+machine that day than in the run of 6727603. A shorter run needs the model's
+drawn trip points once a corner, or a latch that regenerates in fewer time
+points; neither was made.
+
+Earlier figures:
+
 Wall time of each run in the sign-off run of 6727603 (2026-12-24, converter
 benches on the extracted slice), read from its run folders while eight runs
 shared the eight cores:
@@ -209,6 +220,7 @@ Each was ``.ci/run`` on a clean clone with an empty HOME on eight cores.
 ========= ========== ===================================================================
 Commit    Spec check Outcome
 ========= ========== ===================================================================
+2860e53   91 min     exit 0 in 112 min, OPEN on the pending rows, planted faults 17 min
 6727603   75 min     exit 0 in 86 min, OPEN on the pending rows, four planted faults caught
 3195418   68 min     both fast ramps stopped on a co-simulation time reversal (above)
 cf27c7e   unfinished the landing run did not finish within CI's limit
@@ -809,10 +821,27 @@ first drawn slice, 607d7d3        34.25 dB 34.57 dB 34.52 dB
 mirrored slice, 6727603           34.30 dB 34.71 dB 34.52 dB
 ================================= ======== ======== ========
 
-Every sample meets 33 dB. The 35 dB stretch goal was met at slow on the
-schematic slice only, and on the drawn slice it is missed at every corner. It is
-listed as ``sndr_stretch`` in ``signoff/pending``, and no design work has gone
-into it.
+Every sample meets 33 dB. On the drawn slice the 35 dB stretch goal is missed
+at every corner, and it is listed as ``sndr_stretch`` in ``signoff/pending``.
+What it would take was worked out in the model alone, with no circuit change:
+the worst sample of each corner in the sign-off run of 2860e53, converted again
+with its trip-point mismatch (preamp thresholds and latch offsets) scaled by k
+(no supply noise):
+
+======== ========= ========= ========= =========
+Corner   k = 1     k = 0.8   k = 0.7   35 dB at
+======== ========= ========= ========= =========
+typical  34.46 dB  34.86 dB  35.05 dB  k ≈ 0.72
+slow     34.63 dB  35.01 dB  35.19 dB  k ≈ 0.80
+fast     34.59 dB  35.09 dB  35.29 dB  k ≈ 0.84
+======== ========= ========= ========= =========
+
+(typical at k = 0.85, 0.75 and 0.65: 34.76, 34.96 and 35.13 dB.) The stretch row needs the trip-point
+σ about 0.72 times its present value at typical (near 1.0 mV from 1.35), which
+is about 1.9 times the gate area of the input
+pairs and the latch inputs. That nearly doubles the input capacitance, whose
+pole (1.50 ns) and the preamp's (2.96 ns) already hold the step row at its
+limit, so it was not drawn.
 
 The model takes one time constant for all points, one sampling instant and DC
 supply sensitivities.
@@ -915,6 +944,11 @@ into the run folder, because ngspice lowercases the ``sim_args`` path.
 
 Datasheet plots
 ---------------
+
+The plots and the datasheet were made again from the sign-off run of 2860e53
+(``make plots``). The ramp shows no DNL at the bench's half-LSB resolution. In
+the offset histogram the 30-sample mean of D_1 is -1.04 mV against -0.19 mV
+without mismatch, about 3.4 standard errors of the mean; it was not looked into.
 
 ``lahflash6/plots.py`` first looked for the ramp folders under the names that
 ``make ramp`` gives, while ``signoff run`` names them

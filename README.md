@@ -60,15 +60,16 @@ cross halfway between the two references.
 ## Results
 
 Every figure below is from the run `.ci/run` of 2026-12-24 on a clean clone at
-commit 6727603 with an empty HOME and a copy of `../shared` beside the clone
-(86 minutes in all on eight cores; `signoff run` on `signoff/lahflash6.toml`,
-whose spec check took 75 minutes). Figures marked drawn slice come from the converter benches with the
-mirrored slice's capacitance extraction in every slice, joined through the
-resistance of its straps, and the other cells from their schematics. Schematic
-figures are block benches of the schematic cells, and the SNDR rows are the
-model's. `signoff/lahflash6.toml`'s spec check ended OPEN on the three rows of
-`signoff/pending` marked pending below, and its lock check passed. The logic and
-flow rows come from the same run.
+commit 2860e53 with an empty HOME and a copy of `../shared` beside the clone
+(exit 0 in 112 minutes on eight cores, above the plan's 95; `signoff run` on
+`signoff/lahflash6.toml` took 91 minutes for its spec check and 17 for its
+planted faults). Figures marked drawn slice are extracted: the converter benches
+with the mirrored slice's capacitance extraction in every slice, joined through
+the resistance of its straps, and the other cells from their schematics.
+Figures marked schematic are block benches of the schematic cells, and model
+figures are the behavioural model's. The LSB measured at the pins is 7.625 mV
+(agreement bench, typical). The spec check ended OPEN on the three rows of
+`signoff/pending` marked pending below, and every planted fault was caught.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -79,23 +80,23 @@ flow rows come from the same run.
 | Supply noise in phase, largest code move (drawn slice) | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
 | Step, error of the second conversion (drawn slice, pending) | ≤ 1 LSB | 1 | 3 | 0 | step, both directions |
 | Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 10.0 |  |  | ramp, quiet pass |
-| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.18 | 1.19 | 1.19 | offset, 30 samples |
+| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.18 | 1.19 | 1.20 | offset, 30 samples |
 | Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 1.34 | 1.36 | 1.43 | offset, 30 samples |
 | Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.68 | 1.70 | 1.76 | offset, 30 samples |
 | Trip point without mismatch, D_0, I_0, D_1, bridge (drawn slice) | ±0.5 mV | +0.19, -0.06, -0.19, -0.06 | +0.06, +0.06, -0.06, +0.06 | +0.31, -0.19, -0.31, -0.06 | offset, no mismatch |
-| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.30 | 34.71 | 34.52 | model, 3 samples |
-| Model codes equal to the transistor ramp's (drawn slice) | ≥ 95 % | 100 |  |  | agreement, both segments |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.44 | 34.63 | 34.58 | model, 3 samples |
+| Model codes equal to the transistor ramp's (model and drawn slice; an ideal quantiser also 100) | ≥ 95 % | 100 |  |  | agreement, both segments |
 | Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
-| Bias loop phase margin | ≥ 60° | 69.8 | 77.1 | 66.8 | loop |
-| Bias loop start-up to 5 mV | ≤ 2000 ns | 642 | 529 | 773 | startup |
-| Preamp gain at mid-scale | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
-| Preamp gain at the top of the range | ≥ 6 | 7.85 | 6.88 | 6.66 | preamp |
-| Preamp time constant, drawn wiring and two latches a side (pending) | ≤ 2.5 ns | 2.96 | 2.49 | 2.98 | preamp |
-| Latch offset σ at its input, own common mode | ≤ 3.5 mV | 3.03 | 2.79 | 3.40 | latch_offset, 30 samples |
-| Latch decision for 1 mV (pending) | ≤ 1 ns | 2.38 | 2.66 | 2.31 | latch |
-| Slowest clock phase edge on the drawn line | ≤ 100 ps | 76.0 | 97.4 | 64.0 | clockgen |
-| Clock phase skew across the array | ≤ 20 ps | 14.4 | 14.3 | 14.3 | clockgen |
-| Largest ladder tap error | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder |
+| Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 77.1 | 66.8 | loop |
+| Bias loop start-up to 5 mV (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup |
+| Preamp gain at mid-scale (schematic) | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
+| Preamp gain at the top of the range (schematic) | ≥ 6 | 7.85 | 6.88 | 6.66 | preamp |
+| Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 2.96 | 2.49 | 2.98 | preamp |
+| Latch offset σ at its input, own common mode (schematic) | ≤ 3.5 mV | 3.06 | 2.79 | 3.40 | latch_offset, 30 samples |
+| Latch decision for 1 mV (schematic, pending) | ≤ 1 ns | 2.39 | 2.68 | 2.31 | latch |
+| Slowest clock phase edge on the drawn line (schematic) | ≤ 100 ps | 71.9 | 90.9 | 62.0 | clockgen |
+| Clock phase skew across the array (schematic) | ≤ 20 ps | 14.3 | 14.2 | 14.2 | clockgen |
+| Largest ladder tap error (schematic) | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder |
 | Logic bench, failed checks | 0 | 0 | | | logic, 131,194 checks |
 | Unknown output bits after reset | 0 | 0 | | | logic, reset test in Icarus |
 | Encoder flow, router violations | 0 | 0 | | | flow |
@@ -107,8 +108,9 @@ The logic and flow rows are run once, since no process corner bears on them, and
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the run of 6727603. The rail-alone supply runs and the crossing runs were made
-on the schematic slice and were not repeated on the mirrored one. Run times of each bench, the crossing runs, the rail-alone
+caught in the run of 2860e53. The rail-alone supply runs and the crossing runs of the
+present design are recorded in `doc/design_notes.rst` (the fast rail-alone run predates
+the last widening of the phase drivers). Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
 
