@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # BLOCK SIMULATIONS
 SWEEP_SPAN = 0.27
-SWEEP_STEP = 0.5e-3
+SWEEP_STEP = 1e-3  # crossings are interpolated on curves straight over a few mV; 541 points a sweep
 SUPPLY_STEP = 10e-3
 LATCH_BRACKET = 24e-3
-LATCH_TRIALS = 8
+LATCH_TRIALS = 6  # +-24 mV in six trials: 0.75 mV at the latch, under 0.05 mV at the input
 LATCH_SOURCE = "15k"  # a preamp output with its wire, as in the latch offset bench
 LATCH_LOAD = "40f"
 NOISE_PREAMP = 15  # reference at -1 LSB, next to mid-scale
@@ -380,7 +380,7 @@ def latch_offsets(blocks, common_modes, name="latches"):
     for point in range(count):
         control += [f"  let level = middle[{point}]", f"  alter vd{point} dc = $&level"]
     control += [
-        "  tran 50p 5n",
+        "  tran 50p 4.2n",  # 3.9 ns after the sampling edge (design notes, Run times)
         "  let rows = length(time)",
         "  let half = v(s)[0]/2",
         "  meas tran clock_fall when v(clk)=half fall=1",
@@ -562,6 +562,10 @@ def read_noise_log(lines):
 # DRAWN SLICE'S OWN TRIP POINTS
 OFFSET_DECK = ROOT / "tb" / "offset.sp"
 OFFSET_POINTS = ("direct_first", "interpolated", "direct_second", "bridge")  # D_0, I_0, D_1, I_1
+# Without mismatch the points lie within 0.5 mV by their own rows, so the bracket of
+# the offset deck shrinks from +-16 mV in eight trials to +-2 mV in five, the same
+# 0.125 mV interval in 20 trials in place of 32. A point outside prints failed.
+OFFSET_NARROW = {"let half = 16m": "let half = 2m", "let bisections = 8": "let bisections = 5"}
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
@@ -611,6 +615,17 @@ def project_deck(blocks, path, extra=()):
     return blocks.deck(title.lstrip("* "), body + list(extra))
 
 
+def narrowed(deck):
+    """The offset deck with the mismatch-free bracket of OFFSET_NARROW."""
+    lines = deck.split("\n")
+    for wide, narrow in OFFSET_NARROW.items():
+        found = [index for index, line in enumerate(lines) if line.strip() == wide]
+        if len(found) != 1:
+            raise RecordError(f"the offset deck holds {len(found)} lines '{wide}', not one")
+        lines[found[0]] = narrow
+    return "\n".join(lines)
+
+
 def read_offset_log(lines):
     """Trip points of D_0, I_0, D_1 and I_1 in volts against their pin thresholds."""
     found = {}
@@ -654,7 +669,7 @@ def drawn_trip_points(blocks, static=None):
     running them again.
     """
     nominal = blocks.without_mismatch()
-    drawn = read_offset_log(nominal.run("offset", project_deck(nominal, OFFSET_DECK)))
+    drawn = read_offset_log(nominal.run("offset", narrowed(project_deck(nominal, OFFSET_DECK))))
     if static is None:
         points = preamp_points(sweep_array(nominal, supplies=False))
         count = len(OFFSET_POINTS)
@@ -706,7 +721,7 @@ def input_pole(blocks):
         ".control",
         "option noopiter",
         "option rshunt=1e12",
-        "ac dec 40 1meg 10g",
+        "ac dec 20 1meg 1g",  # the pole sits near 100 MHz; 60 points in place of 160
     ]
     for slice_index in INPUT_SLICES:
         control += [

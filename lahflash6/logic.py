@@ -82,10 +82,11 @@ def simulate(bench, folder):
     return run.stdout
 
 
-def measure(folder):
+def measure(folder, benches=tuple(RUNS)):
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
-    for bench, names in RUNS.items():
+    for bench in benches:
+        names = RUNS[bench]
         text = simulate(bench, folder)
         found = parse(text, bench, names)
         for name, printed in names.items():
@@ -99,7 +100,7 @@ def measure(folder):
             print(f"{bench}: {len(shown) - SHOWN_FAILURES} more failure lines in {folder / (bench + '.log')}",
                   file=sys.stderr)
 
-    if figures["checks"] == 0 or figures["reset_samples"] == 0:
+    if any(figures.get(name, 1) == 0 for name in ("checks", "reset_samples")):
         raise LogicError("a bench made no check")
     return figures
 
@@ -107,9 +108,12 @@ def measure(folder):
 def main(argv=None):
     arguments = cli.work_parser("logic", "Encoder logic bench and reset test under Icarus.",
                                 ROOT / "build" / "logic", "folder for the images and logs")
+    arguments.add_argument("--bench", choices=tuple(RUNS), action="append",
+                           help="run this bench alone (may be given twice); both run without it")
     options = arguments.parse_args(argv)
+    benches = tuple(options.bench) if options.bench else tuple(RUNS)
 
-    cli.run("logic", lambda: measure(Path(options.work)), (LogicError, OSError, subprocess.SubprocessError))
+    cli.run("logic", lambda: measure(Path(options.work), benches), (LogicError, OSError, subprocess.SubprocessError))
 
 
 if __name__ == "__main__":

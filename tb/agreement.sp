@@ -10,8 +10,8 @@
 
 .save v(clk) v(srcp) v(srcn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(vrefh) v(vrefl)
-* The largest step is 200 ps, as in tb/ramp.sp.
-.tran 200p {tstop}
+* The largest step is 1 ns, as in tb/ramp.sp.
+.tran 200p {tstop} 0 1n
 
 .control
 set wr_singlescale

@@ -94,8 +94,15 @@ destroy $lastplot
 * Each trial leaves its own plot. Results are copied into the constants plot,
 * which every plot can read, and the trial's plot is dropped.
 compose thresholds values 1 2 3 4
-let half = 16m
 let figure = 0
+
+* BRACKET
+* +-16 mV in eight trials leaves an interval of 0.125 mV, so the trip point is
+* within 63 uV. The model's mismatch-free run of this deck narrows the bracket to
+* +-2 mV in five trials, the same interval (lahflash6/blocks.py): its points lie
+* within 0.5 mV by their own rows, and one outside the bracket prints failed.
+let half = 16m
+let bisections = 8
 foreach point direct_first interpolated direct_second bridge
   let ideal = (thresholds[figure] - 32)*lsb
   let low = ideal - half
@@ -104,11 +111,13 @@ foreach point direct_first interpolated direct_second bridge
   let trials = 0
 
   * BISECTION
-  * Eight trials leave an interval of 0.125 mV, so the trip point is within 63 uV.
-  while trials < 8
+  * Each trial stops 3.8 ns after the sampling edge. At slow a 1 mV input takes
+  * about 2.7 ns to decide; stops at 3.5 ns moved two points of three samples at
+  * slow by one trial, and 4 ns gave the 5 ns trip points (design notes, Run times).
+  while trials < bisections
     let middle = (low + high)/2
     alter vlevel dc = $&middle
-    tran 50p 5n
+    tran 50p 4n
     let rows = length(time)
     let last = 0
     let biased = 0

@@ -15,9 +15,10 @@
 .save v(clk) v(srcp) v(srcn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(vdda) v(vssa) v(vrefh) v(vrefl) v(ibias)
 + i(vsense_dda) i(vsense_ssa) i(vsense_refh) i(vsense_refl) i(vsense_bias)
-* The largest step is 200 ps: the same 146 codes of segment 1 at typical as at 100 ps,
-* with 13 % fewer time points (design notes, Simulator settings).
-.tran 200p {tstop}
+* The largest step is 1 ns: segment 1 at typical gave the same codes as with 200 ps
+* and 100 ps, read at four phases of every period, with 9 % fewer time points than
+* 200 ps (design notes, Simulator settings).
+.tran 200p {tstop} 0 1n
 
 .control
 set wr_singlescale

@@ -11,7 +11,9 @@ vstep vdiff 0 pwl(0 {low} {tup - 0.5*tedge} {low} {tup + 0.5*tedge} {high} {tdow
 + {tdown + 0.5*tedge} {low})
 
 .save v(clk) v(srcp) v(srcn) v(vrefh) v(vrefl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 100p {tstop}
+* The largest step is 1 ns, as in tb/ramp.sp: at slow the same codes in every period
+* as with 100 ps, with 18 % fewer time points (design notes, Simulator settings).
+.tran 100p {tstop} 0 1n
 
 .control
 set wr_singlescale

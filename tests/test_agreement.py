@@ -167,7 +167,9 @@ def test_deck_drops_the_netlist_cells(tmp_path):
     assert includes == [str(ROOT / "cells" / "flash.spice")]
     assert any('sim_args=["./encoder.vvp"]' in line for line in lines)
     assert (tmp_path / "encoder.vvp").is_file()
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 200p {tstop}"]
+    # The agreement's transistor segment steps as the ramp bench does.
+    ramp = [line for line in (ROOT / "tb" / "ramp.sp").read_text().splitlines() if line.startswith(".tran")]
+    assert [line for line in lines if line.startswith(".tran")] == ramp == [".tran 200p {tstop} 0 1n"]
 
 
 def test_deck_without_the_cosimulation_image_fails(tmp_path, monkeypatch):

@@ -75,13 +75,13 @@ def project_copy(folder, patch=None):
     return folder
 
 
-def run_bench(folder, work):
-    return subprocess.run([sys.executable, "-m", "lahflash6.logic", "--work", str(work)], cwd=folder,
+def run_bench(folder, work, *options):
+    return subprocess.run([sys.executable, "-m", "lahflash6.logic", "--work", str(work), *options], cwd=folder,
                           capture_output=True, text=True, timeout=600)
 
 
-def bench(folder, work):
-    result = run_bench(folder, work)
+def bench(folder, work, *options):
+    result = run_bench(folder, work, *options)
     figures = {}
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
@@ -97,9 +97,17 @@ def test_encoder_passes(tmp_path):
     assert figures["checks"] > 130000 and figures["reset_samples"] > 10
 
 
-def test_dropped_top_point_is_caught(tmp_path):
-    folder = project_copy(tmp_path / "copy", ROOT / "tests" / "faults" / "encoder_count_skips_top.patch")
-    result, figures = bench(folder, tmp_path / "work")
+@pytest.fixture(scope="module")
+def dropped_top(tmp_path_factory):
+    """One bench run on a copy with the planted encoder fault, shared by the tests that read it."""
+    folder = tmp_path_factory.mktemp("dropped_top")
+    copy = project_copy(folder / "copy", ROOT / "tests" / "faults" / "encoder_count_skips_top.patch")
+    result, figures = bench(copy, folder / "work")
+    return result, figures, folder / "work"
+
+
+def test_dropped_top_point_is_caught(dropped_top):
+    result, figures, _ = dropped_top
     assert result.returncode == 0, result.stderr
     assert figures["failures"] > 0
     assert figures["reset_unknowns"] == 0
@@ -107,10 +115,9 @@ def test_dropped_top_point_is_caught(tmp_path):
     assert "15 more failure lines" in result.stderr
 
 
-def test_failure_lines_name_the_word_behind_the_code(tmp_path):
-    folder = project_copy(tmp_path / "copy", ROOT / "tests" / "faults" / "encoder_count_skips_top.patch")
-    result, _ = bench(folder, tmp_path / "work")
-    lines = failure_lines((tmp_path / "work" / "encoder_check.log").read_text())
+def test_failure_lines_name_the_word_behind_the_code(dropped_top):
+    _, _, work = dropped_top
+    lines = failure_lines((work / "encoder_check.log").read_text())
     assert len(lines) == 20
     for line in lines:
         model = int(line.split("model ")[1].split(",")[0])
@@ -120,10 +127,24 @@ def test_failure_lines_name_the_word_behind_the_code(tmp_path):
 
 
 def test_unreset_code_register_is_caught(tmp_path):
+    # The reset test alone: the check bench takes about 40 s and bears on nothing here.
     folder = project_copy(tmp_path / "copy", CASES / "encoder_code_not_reset.patch")
-    result, figures = bench(folder, tmp_path / "work")
+    result, figures = bench(folder, tmp_path / "work", "--bench", "encoder_reset")
     assert result.returncode == 0, result.stderr
     assert figures["reset_unknowns"] > 0
+    assert set(figures) == {"reset_samples", "reset_unknowns"}
+
+
+def test_one_bench_alone_on_the_clean_logic(tmp_path):
+    result, figures = bench(ROOT, tmp_path, "--bench", "encoder_reset")
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"reset_samples", "reset_unknowns"}
+    assert figures["reset_unknowns"] == 0 and figures["reset_samples"] > 10
+
+
+def test_unknown_bench_name_fails(tmp_path):
+    result = run_bench(ROOT, tmp_path, "--bench", "encoder_nothing")
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_broken_bench_fails(tmp_path):

@@ -333,7 +333,7 @@ def test_sweep_with_bias_off_the_rails_fails(tmp_path):
 def test_truncated_sweep_fails(tmp_path):
     path = write_sweep(tmp_path / "sweep.txt", references())
     path.write_text("\n".join(path.read_text().splitlines()[:500]) + "\n")
-    with pytest.raises(RecordError, match="499 rows, expected 1081"):
+    with pytest.raises(RecordError, match="499 rows, expected 541"):
         blocks.read_sweep(path)
 
 
@@ -493,10 +493,37 @@ def test_slice_period_puts_the_bridge_on_every_fourth_point():
 def test_the_static_part_is_taken_off_once(tmp_path, monkeypatch):
     runs = blocks.Blocks(*headers(tmp_path, mismatch=False), tmp_path / "run", 1.2)
     monkeypatch.setattr(blocks.Blocks, "run", lambda self, name, text: log_lines("model_offset.log"))
-    monkeypatch.setattr(blocks, "project_deck", lambda *arguments: "")
+    monkeypatch.setattr(blocks, "project_deck", lambda *arguments: "let half = 16m\nlet bisections = 8")
     static = np.full(model.POINTS, 0.05e-3)
     drawn = blocks.drawn_trip_points(runs, static)
     np.testing.assert_allclose(drawn["added"], np.array([0.1375, -0.1125, -0.2375, -0.1125]) * 1e-3)
+
+
+def bracket(deck):
+    """Half bracket in volts and the number of trials that a deck's lines set."""
+    values = {}
+    for line in deck.split("\n"):
+        words = line.split()
+        if len(words) == 4 and words[0] == "let" and words[1] in ("half", "bisections") and words[2] == "=":
+            values[words[1]] = float(words[3].replace("m", "e-3"))
+    return values["half"], int(values["bisections"])
+
+
+def test_the_mismatch_free_offset_run_narrows_its_bracket():
+    deck = (blocks.ROOT / "tb" / "offset.sp").read_text()
+    wide, narrow = bracket(deck), bracket(blocks.narrowed(deck))
+    assert wide == (pytest.approx(16e-3), 8) and narrow == (pytest.approx(2e-3), 5)
+    # The final interval is the same 0.125 mV, so the narrow run resolves as finely.
+    assert 2 * narrow[0] / 2 ** narrow[1] == pytest.approx(2 * wide[0] / 2 ** wide[1]) == pytest.approx(0.125e-3)
+
+
+@pytest.mark.parametrize("line", ["let half = 16m", "let bisections = 8"])
+def test_an_offset_deck_without_its_bracket_line_fails(line):
+    deck = (blocks.ROOT / "tb" / "offset.sp").read_text()
+    with pytest.raises(RecordError, match=line):
+        blocks.narrowed(deck.replace(line, "* no bracket here"))
+    with pytest.raises(RecordError, match="2 lines"):
+        blocks.narrowed(deck.replace(line, line + "\n" + line))
 
 
 def headers(tmp_path, mismatch=True):
