@@ -100,7 +100,7 @@ each bridge latch. Model figures are from the behavioural model
 in ``lahflash6/model.py``, whose parameters come from block simulations at the
 same corner and mismatch sample (the preamp bandwidth and noise on the drawn
 slice). Every figure is from one run of ``.ci/run`` on 2026-12-24, on a clean
-clone of commit 2860e53 with an empty HOME (``signoff run`` on
+clone of commit eda5334 with an empty HOME (``signoff run`` on
 ``signoff/lahflash6.toml`` and ``signoff/slice.toml``). Both ended
 ``SIGNOFF OPEN`` on the rows of ``signoff/pending``. The LSB at the pins was
 7.625 mV at typical.
@@ -118,9 +118,9 @@ clone of commit 2860e53 with an empty HOME (``signoff run`` on
    "Analog power at 80 MS/s", "≤ 12 mW", "10.04", "", "", "drawn slice", "ramp, quiet pass"
    "Offset σ, first direct point", "≤ 2 mV", "1.18", "1.19", "1.20", "drawn slice", "offset, 30 samples"
    "Offset σ, interpolated point", "≤ 2 mV", "1.34", "1.36", "1.43", "drawn slice", "offset, 30 samples"
-   "Offset σ, second direct point", "≤ 2 mV", "1.68", "1.70", "1.76", "drawn slice", "offset, 30 samples"
+   "Offset σ, second direct point", "≤ 2 mV", "1.68", "1.69", "1.76", "drawn slice", "offset, 30 samples"
    "Trip point without mismatch, worst of D_0, I_0, D_1, bridge", "±0.5 mV", "0.19", "0.06", "0.31", "drawn slice", "offset, no mismatch"
-   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.44", "34.63", "34.58", "model", "model, 3 samples"
+   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.45", "34.62", "34.56", "model", "model, 3 samples"
    "Model codes equal to the transistor ramp's", "≥ 95 %", "100", "", "", "model and drawn slice", "agreement, both segments"
    "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and drawn slice", "agreement, both segments"
    "Bias loop phase margin", "≥ 60°", "69.8", "77.1", "66.8", "schematic", "loop"
@@ -164,15 +164,16 @@ Each stands in ``signoff/pending`` with its best figure, and
   preamp bench with the drawn wiring and 2.56 to 3.05 ns on the extracted slice,
   against 2.5 ns: each output carries 34
   to 37 fF of wiring against the 6 fF it was sized for.
-* The model takes no large-signal recovery of a clipped preamp output, so after
-  a full-scale step at slow it reads the final code one conversion before the
-  transistors do (``make model-step``). The agreement row is met, but an ideal
-  quantiser meets it too.
+* After a full-scale step at slow the model reads the final code one conversion
+  before the transistors do (``make model-step``). A clipped-preamp recovery
+  taken from a block run did not close it, and a clocked diagnostic puts the lag
+  in the latches' floating gates, which the model does not carry. The agreement
+  row is met, but an ideal quantiser meets it too.
 * The SNDR stretch goal of 35 dB is missed at every corner (model); the model
   puts it at a trip-point σ near 1.0 mV, about twice the input devices' area.
 * Outside CI: the crossing runs miss the preamp gain at the two hot 1.08 V
-  crossings (5.70 at worst) and the latch decision at all five, and the fast
-  rail-alone run was made before the last widening of the phase drivers.
+  crossings (5.70 at worst) and the latch decision at all five. The rail-alone
+  supply runs moved at most 1 LSB at every corner.
 
 Plots
 -----

@@ -68,7 +68,19 @@ alone, so ``tb/converter.inc`` loosens them to ``reltol=1e-3`` and keeps gear.
   phases of every period, the same figures and 10.026 against 10.027 mW, with
   47,138 time points against 54,002 and 58 against 63 minutes while eight to
   nine runs shared the cores (extracted slice, both on f025db8). The step deck
-  keeps 100 ps: it was not compared, and its runs end well before the ramps.
+  kept 100 ps then, since it had not been compared.
+* The ramp and agreement decks take steps of up to 1 ns (2026-12-24). Segment 1
+  at typical, both passes, rerun from the deck of the sign-off run of 2860e53
+  with only the step changed: the same codes at four phases of all 146 periods,
+  the same figures, 10.0265 against 10.0262 mW, and 42,694 time points against
+  47,138 (9 % fewer). On a 24-period cut run side by side, 500 ps and 1 ns took
+  4 % and 6 % less time than 200 ps: the points saved lie between the edges,
+  where a step is cheap.
+* The step deck takes steps of up to 1 ns in place of 100 ps (2026-12-24). At
+  slow, rerun from the deck of the step run that ``make model-step`` made on
+  3aac56d (the cells of f025db8): the same codes at four phases of all 27
+  periods, 3 LSB after both steps as before, and 8,417 time points against
+  10,323.
   The landing run after 6727603 (a89f4cc, documents only since) took 103
   minutes against 86 here, so the spec
   check has to come down by about 8 minutes to stay inside the plan's 95 there.
@@ -98,18 +110,20 @@ Corner     Commit       Segment   In phase   vdda alone vssa alone
 typical    f025db8      1 and 2   none       none       none
 slow       f025db8      1         none       none       none
 slow       f025db8      2         1 by 1 LSB none       none
-fast       a89f4cc      1 and 2   none       none       none
+fast       7735b4c      1 and 2   none       none       none
 ========== ============ ========= ========== ========== ==========
 
 Every quiet pass had no error, missing code or reversal. Analog power 10.03 and
-10.04 mW at typical, 8.14 mW at slow and 12.12 and 12.13 mW at fast; the power
+10.04 mW at typical, 8.14 mW at slow and 12.17 and 12.18 mW at fast; the power
 row is the specification's at 1.2 V and 27 C only, but ``signoff sim`` at one
-corner prints it there too, as a miss at fast. The fast run was made on a89f4cc,
-before the l and lb drivers were widened (f025db8), and was not repeated. At
-slow in segment 2 the input pair of preamp 0 has 64 mV of drain-source voltage
-left, the least of any run. The runs were of 2026-12-24 on the ramp deck's
-100 ps steps; each segment took about 85 minutes at fast, 112 at typical and 120
-at slow while four to nine runs shared the eight cores.
+corner prints it there too, as a miss at fast, and ``make`` then exits 1. 7735b4c
+holds the cells of f025db8; the fast run on a89f4cc, before the l and lb drivers
+were widened, had also moved nothing, at 12.12 and 12.13 mW. At slow in segment
+2 the input pair of preamp 0 has 64 mV of drain-source voltage left, the least
+of any run. The runs were of 2026-12-24: typical and slow on the ramp deck's
+100 ps steps, each segment about 112 and 120 minutes, and fast on 200 ps steps,
+89 minutes for both segments side by side, while four to nine runs shared the
+eight cores.
 
 Earlier runs, on the schematic slice and earlier cells, moved at most 1 LSB as
 well: at typical with the first latch (2026-12-22) two codes in phase and one
@@ -165,7 +179,19 @@ typical and fast). Every attempt so far, oldest first:
    30.59 with the ideal one). Not kept, and no project file changed.
 
 The next attempt is a clamp whose gate follows the output common mode from the
-bias block's replica, so that a small device is driven hard in overload.
+bias block's replica, so that a small device is driven hard in overload. A
+clocked diagnostic made for the model (see "model-step" under the model bench)
+points elsewhere as well: at slow the preamp alone recovers near its own pole,
+while D_31's floating latch gates read -28 mV at the second sampling edge
+against +13 mV at the preamp output. The gates' recovery from the previous
+decision through the isolation switches, whose devices have under 0.5 V of
+drive at 0.6 V common mode and 1.08 V, is the other candidate. A scratch check of it (2026-12-24, slow, the step deck of
+3aac56d with 1 ns steps, switch widths scaled in a copy of the merged
+extraction and of the bridge latches, no new extraction, offsets and kickback
+not run): switches twice and three times as wide both read 2 LSB after each
+step (61 and 2 where the drawn switches give 60 and 3, and 63 and 0 is the
+final code). The switches' resistance is part of the lag but not all of it, and
+nothing was changed in the design.
 
 Run times
 ~~~~~~~~~
@@ -173,11 +199,87 @@ Run times
 The sign-off run of 2860e53 (2026-12-24) took 112 minutes, above the plan's 95:
 the six ramps ran 42 to 56 minutes and the agreement about 33 after them, so the
 spec check took 91 minutes, and the planted faults 17 (7 before), since each
-model run now bisects the drawn slice's trip points (about 3 minutes a run
+model run now bisects the drawn slice's trip points (about 3.8 minutes a run
 against 1.5). The same ramp segment ran about 27 % slower a time point on this
-machine that day than in the run of 6727603. A shorter run needs the model's
-drawn trip points once a corner, or a latch that regenerates in fewer time
-points; neither was made.
+machine that day than in the run of 6727603.
+
+What sets the time, read from that run's folders: signoff starts the runs in the
+order of the rows, so the six ramps take six cores from the start and the
+agreement, whose row comes late, starts only after the offset samples, the step
+and model runs and the 100 MS/s ramps, about 59 minutes in, and ends at 90. The
+planted ladder fault runs the nine model runs of the SNDR row two at a time, five
+rounds of 3.5 minutes. pytest took 3.3 minutes, 2.8 of them in four runs of the
+logic bench.
+
+Changes of 2026-12-24, each checked on scratch copies of that run's decks while
+the machine was loaded with other runs (so only side-by-side times compare):
+
+* Offset deck: each trial stops at 4 ns, 3.8 ns after the sampling edge, in place
+  of 5 ns. Three samples at slow gave the same twelve trip points as at 5 ns;
+  3.5 ns moved three of them by one or two trials (sample 1 D_0 1.1875 to 1.3125
+  mV, D_1 0.3125 to 0.4375 mV, sample 3 D_0 -0.6875 to -0.4375 mV), since a
+  latch near its trip point decides late at slow. Side by side, sample 1 at slow
+  took 75 s against 90 s. A stop on the latch's own op - on once it passed 0.7
+  vdda gave the same points in 71 s; the 6 % was not worth probing the
+  extraction's net names, and it was not kept.
+* Model: the 63-latch bisection takes six trials over ±24 mV (0.75 mV at the
+  latch, under 0.05 mV at the input for a gain near 8) that stop at 4.2 ns; at
+  slow its intervals held the eight-trial intervals of the run, with no
+  undecided trial (4 ns with eight trials left one trial undecided). The
+  mismatch-free run of the offset deck takes ±2 mV in five trials, the same
+  0.125 mV interval in 20 trials in place of 32; a point outside prints failed
+  and stops the run. The DC sweeps take 1 mV steps, and the input network's AC
+  run 20 points a decade to 1 GHz. ``signoff sim`` of the model bench at slow,
+  two samples, on the working tree before ca3566f (the input run still at 40
+  points a decade, and the offset deck then carrying a decision probe that was
+  later taken out) gave 34.77 and 34.62 dB against 34.76 and 34.63 dB in the run
+  of 2860e53, in 2.8 minutes each with about nine runs on the eight cores. At
+  typical without mismatch, the model of ca3566f converted the transistor
+  records of that run's agreement bench at 100 % in both segments (scratch
+  script, block runs 120 s).
+* pytest: the two tests of the planted encoder fault share one bench run, and
+  the reset test runs the reset bench alone (``--bench``): 136 s in place of 207.
+* Not changed: ``trtol`` of 15 and 30 and ``itl4`` of 40 gave the same 6,811
+  time points on a 24-period cut of the typical ramp. Of the points computed,
+  27 % are rejected and 88 % of the time goes into the devices' load, so the
+  step is not set by the iteration limit or the truncation tolerance alone.
+
+The sign-off run of eda5334 (2026-12-24, nothing else running on the machine)
+took 92 minutes: pytest 2, the spec check 77 and the planted faults 12. Read from
+its run folders:
+
+========================== ==== ================ ============= ==================
+Bench                      Runs Each             Sum           Last end (minutes)
+========================== ==== ================ ============= ==================
+ramp, 80 MS/s, two passes  6    45 to 54 min     about 300 min 54
+ramp, 100 MS/s, one pass   2    about 21 min     about 42 min  76
+agreement                  2    23.3 to 23.4 min 47 min        80
+offset                     93   0.8 to 1.5 min   99 min        65
+step                       3    about 9 min      about 27 min  57
+model                      9    2.0 to 2.6 min   20 min        56
+latch_offset               90   up to 0.2 min    13 min        63
+latch                      3    3.1 to 3.7 min   10 min        61
+clockgen                   3    0.9 to 1.3 min   3.4 min       65
+flow                       1    2.2 min          2.2 min       59
+startup                    3    0.7 min          2.2 min       57
+logic                      1    0.6 min          0.6 min       57
+loop, preamp, ladder       9    under 0.1 min    0.3 min       57
+========================== ==== ================ ============= ==================
+
+(Minutes from the start of the spec check. The ramp and step sums are
+estimates: their folders are written at the start, so only their ends are
+read. The last offset runs are the mismatch-free ones of the trip rows, which
+come late in the order of rows.) The agreement started at 56
+minutes in place of 59 and ran 23 in place of 31; its block runs took 2 minutes.
+The ladder fault's nine model runs took 12 minutes in place of 17. The offset
+samples ran no faster than in the run of 2860e53 (1.15 against 1.12 minutes a
+sample at typical), though the 4 ns stop saved 16 % side by side: the machine's
+own speed moves by that much from run to run, and we have not found why. At slow
+the offset σ moved from 1.185, 1.362 and 1.700 mV to 1.186, 1.361 and 1.690 mV,
+so the 4 ns stop moved at least one point of a slow sample beyond the three
+compared by one trial (0.125 mV); typical and fast are unchanged to the last
+digit. The floor under this order of rows is the slowest ramp (about 55 minutes)
+plus the agreement (about 25), then the faults (about 12).
 
 Earlier figures:
 
@@ -220,6 +322,7 @@ Each was ``.ci/run`` on a clean clone with an empty HOME on eight cores.
 ========= ========== ===================================================================
 Commit    Spec check Outcome
 ========= ========== ===================================================================
+eda5334   77 min     exit 0 in 92 min, OPEN on the pending rows, planted faults 12 min
 2860e53   91 min     exit 0 in 112 min, OPEN on the pending rows, planted faults 17 min
 6727603   75 min     exit 0 in 86 min, OPEN on the pending rows, four planted faults caught
 3195418   68 min     both fast ramps stopped on a co-simulation time reversal (above)
@@ -239,7 +342,8 @@ Offset bench
 
 The bench holds two extracted slices with the bridge latch I_1 between them and
 bisects each point over ±16 mV in eight trials (±63 µV). Each trial takes an
-operating point, samples at 0.2 ns and stops at 5 ns. Failures met on the way:
+operating point, samples at 0.2 ns and stops at 4 ns (5 ns before 2026-12-24,
+see Run times). Failures met on the way:
 
 * Clearing all vectors between trials removed the bracket with them, so no trip
   point was found. Only each trial's own plot is now dropped.
@@ -256,7 +360,7 @@ operating point, samples at 0.2 ns and stops at 5 ns. Failures met on the way:
   as the latch decided, moving the bridge point by up to 0.375 mV. Each trial
   holds the RS outputs at a rail with ``.ic``.
 * The new latch needs about 3 ns at slow, so the 1.95 ns transient read no
-  decision. It now stops at 5 ns.
+  decision. It then stopped at 5 ns.
 * In the run of 26f1f47 sample 13 at slow ran past the 4-minute limit, stuck in
   source stepping after dynamic gmin stepping went singular. ``rshunt=1e12``
   keeps the matrix regular. The same 30 samples then used no source stepping, the
@@ -675,6 +779,9 @@ differed by up to 0.56 fF. The slice of fd6f68c changed this:
   in total and 0.02 fF to t1. The preamp outputs are not: p0 carries 3.1 fF more
   than n0, because p0 feeds I_0 inside the slice and n0 a bridge latch outside.
   Twisting p and n made each output 2.5 fF heavier and was dropped.
+  Rerun on 2026-12-24 on the unchanged layout (fd2836b): the same figures, 16 of
+  18 pairs within 0.3 fF, the two over being p0 against n0 (+3.13 fF) and p0
+  against n1 (+1.25 fF) for the reason above.
 
 Mismatch-free trip points (``offset --samples 0``, two extracted slices, run
 6727603, resolved to 0.125 mV):
@@ -910,6 +1017,42 @@ a89f4cc (before the wider phase drivers):
   own figures at slow in that run: 36.01 dB with no mismatch, time constant
   2.38 ns, input time constant 1.49 ns, sampling delay 343 ps, drawn trip
   points +0.08, +0.03, -0.05 and +0.04 mV.
+
+* First attempt at that recovery, not kept (model work tree on 7735b4c,
+  2026-12-24, model parameters from block runs without mismatch against the
+  same transistor step runs; the typical step run was made again in that tree,
+  1 LSB). A block run of its own held the ladder, bias and the top and bottom
+  slices (merged extraction, latches held in track, the bridge latch and stub
+  where the array has one) and stepped the input through 200 ohm a side with a
+  0.5 ns edge from -32 LSB to half an LSB past D_31's threshold, then to half an
+  LSB below D_0's. In the model the part of the clipped drive beyond half the
+  clamp relaxed with a recovery time constant fitted to that run by least
+  squares, the small-signal one held:
+
+  ================= ==== ==== ==== ====== ====== ====== ===== ===== =====
+  Run               Up 1 Up 2 Up 3 Down 1 Down 2 Down 3 tau   tau_r Equal
+  ================= ==== ==== ==== ====== ====== ====== ===== ===== =====
+  slow, transistors 1    60   63   62     3      0
+  slow, model       2    63   63   61     0      0      2.37  2.80  79 %
+  fast, transistors 0    63   63   63     0      0
+  fast, model       2    63   63   62     0      0      2.82  1.23  89 %
+  typ, transistors  1    62   63   62     1      0
+  typ, model        1    63   63   62     0      0      2.83  2.12  89 %
+  ================= ==== ==== ==== ====== ====== ====== ===== ===== =====
+
+  (tau and tau_r in ns; the fit missed the run by 8 to 10 mV rms of a 560 to
+  690 mV step.) The preamp alone recovers close to its small-signal pole: at the
+  second sampling instant at slow D_31's latch input was 21.0 mV in the run
+  against 23.3 mV for the one pole, and at typical and fast faster still. So
+  the model still read 63 and 0 at slow, and at typical it lost the 62 and 1
+  that the one pole had matched (100 % before, 89 % with the recovery). It was
+  not merged. A diagnostic of the same deck with the clock running at 80 MHz
+  (slow, no mismatch, a scratch run, not a project bench) put D_31's preamp
+  output at +13 mV at the second sampling edge and its floating latch gates at
+  -28 mV, and D_31 decided low: the latch gates carry the previous conversion
+  into the next one. That lag, and the other 28 preamps on the ladder, bias and
+  input straps, were not measured apart. The model has no latch-gate memory, and
+  ``model_follows_slice`` stays pending with it.
 
 A preamp tail at half length was the first planted fault tried and gave 34.9 and
 35.5 dB (model, 2 samples), so the row does not see it: the two tails feed pairs

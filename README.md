@@ -60,10 +60,10 @@ cross halfway between the two references.
 ## Results
 
 Every figure below is from the run `.ci/run` of 2026-12-24 on a clean clone at
-commit 2860e53 with an empty HOME and a copy of `../shared` beside the clone
-(exit 0 in 112 minutes on eight cores, above the plan's 95; `signoff run` on
-`signoff/lahflash6.toml` took 91 minutes for its spec check and 17 for its
-planted faults). Figures marked drawn slice are extracted: the converter benches
+commit eda5334 with an empty HOME and a copy of `../shared` beside the clone
+(exit 0 in 92 minutes on eight cores, inside the plan's 95; `signoff run` on
+`signoff/lahflash6.toml` took 77 minutes for its spec check and 12 for its
+planted faults, and pytest 2). Figures marked drawn slice are extracted: the converter benches
 with the mirrored slice's capacitance extraction in every slice, joined through
 the resistance of its straps, and the other cells from their schematics.
 Figures marked schematic are block benches of the schematic cells, and model
@@ -82,9 +82,9 @@ figures are the behavioural model's. The LSB measured at the pins is 7.625 mV
 | Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 10.0 |  |  | ramp, quiet pass |
 | Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.18 | 1.19 | 1.20 | offset, 30 samples |
 | Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 1.34 | 1.36 | 1.43 | offset, 30 samples |
-| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.68 | 1.70 | 1.76 | offset, 30 samples |
+| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.68 | 1.69 | 1.76 | offset, 30 samples |
 | Trip point without mismatch, D_0, I_0, D_1, bridge (drawn slice) | ±0.5 mV | +0.19, -0.06, -0.19, -0.06 | +0.06, +0.06, -0.06, +0.06 | +0.31, -0.19, -0.31, -0.06 | offset, no mismatch |
-| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.44 | 34.63 | 34.58 | model, 3 samples |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.45 | 34.62 | 34.56 | model, 3 samples |
 | Model codes equal to the transistor ramp's (model and drawn slice; an ideal quantiser also 100) | ≥ 95 % | 100 |  |  | agreement, both segments |
 | Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
 | Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 77.1 | 66.8 | loop |
@@ -108,9 +108,8 @@ The logic and flow rows are run once, since no process corner bears on them, and
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the run of 2860e53. The rail-alone supply runs and the crossing runs of the
-present design are recorded in `doc/design_notes.rst` (the fast rail-alone run predates
-the last widening of the phase drivers). Run times of each bench, the crossing runs, the rail-alone
+caught in the run of eda5334. The rail-alone supply runs and the crossing runs of the
+present design are recorded in `doc/design_notes.rst`. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
 
