@@ -244,6 +244,10 @@ the machine was loaded with other runs (so only side-by-side times compare):
   27 % are rejected and 88 % of the time goes into the devices' load, so the
   step is not set by the iteration limit or the truncation tolerance alone.
 
+Three commits named here, eda5334, ca3566f and fd2836b, were made on
+2026-12-24 and did not land, since that session's machine was shut down; their
+product files stand unchanged in 6f159ea and their records in 39c01cb.
+
 The sign-off run of eda5334 (2026-12-24, nothing else running on the machine)
 took 92 minutes: pytest 2, the spec check 77 and the planted faults 12. Read from
 its run folders:
