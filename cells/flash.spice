@@ -52,7 +52,7 @@ r14 x14 x15 {rs}
 * holds each strap's capacitance within the slice, and the sections below add the
 * resistance of one slice length of the drawn strap at the kit's nominal sheet
 * resistance. Nodes sit at the slice centres.
-.param wslice=118.8
+.param wslice=122.88
 .param rvssa={wslice/24.6*0.011}    ; TopMetal2, 19.6 and 5 um
 .param rvdda={wslice/19.7*0.011}    ; TopMetal2, 11.9 and 7.8 um
 .param rinput={wslice/4*0.018}      ; TopMetal1, 4 um

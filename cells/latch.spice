@@ -21,6 +21,16 @@ xin_n fb gn t1 vssa sg13_lv_nmos w=6u l=0.8u ng=2
 xpre_a fa l vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xpre_b fb l vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
+* GATE EQUALISER
+* Regeneration kicks the floating gates apart, about 40 mV at slow, and the
+* switches above, with under 0.5 V of drive at 0.6 V and 1.08 V, did not remove
+* that in one track phase after a full-scale step. Once the second stage has
+* decided, op or on is high and shorts gp to gn for the rest of the hold phase;
+* both fall at the start of track, so the preamp outputs are not moved. They are
+* a mirror pair, so each of op and on sees the same gate and junction load.
+xeq_p gp op gn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1   ; 0.5, 1 and 2 um gave the same step at slow; shares its switch's diffusion
+xeq_n gn on gp vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * SECOND STAGE
 * The release devices hold op and on low until fa and fb have fallen about
 * 0.45 V, so the second stage sees the first stage's gain. Lengths above minimum

@@ -130,12 +130,13 @@ well: at typical with the first latch (2026-12-22) two codes in phase and one
 with each rail alone; at slow with the first wider drivers (a4c22ca) one code
 in phase and one with vdda alone.
 
-Step settling (pending)
-~~~~~~~~~~~~~~~~~~~~~~~
+Step settling
+~~~~~~~~~~~~~
 
-The step row reads 3 LSB at slow on the mirrored slice after both the up and the
+The step row read 3 LSB at slow on the mirrored slice after both the up and the
 down step, against 1 LSB (run 6727603, extracted slice, with 1 and 0 LSB at
-typical and fast). Every attempt so far, oldest first:
+typical and fast). It is met since the eighth attempt below. Every attempt,
+oldest first:
 
 1. New latch, schematic (26f1f47). The redesigned latch read 2 LSB at slow where
    the first latch gave 1. Four copies of the tree at slow put the extra LSB on
@@ -178,20 +179,39 @@ typical and fast). Every attempt so far, oldest first:
    line (30.32 LSB at the sampling edge against 30.78 settled without a clamp,
    30.59 with the ideal one). Not kept, and no project file changed.
 
-The next attempt is a clamp whose gate follows the output common mode from the
-bias block's replica, so that a small device is driven hard in overload. A
-clocked diagnostic made for the model (see "model-step" under the model bench)
-points elsewhere as well: at slow the preamp alone recovers near its own pole,
-while D_31's floating latch gates read -28 mV at the second sampling edge
-against +13 mV at the preamp output. The gates' recovery from the previous
-decision through the isolation switches, whose devices have under 0.5 V of
-drive at 0.6 V common mode and 1.08 V, is the other candidate. A scratch check of it (2026-12-24, slow, the step deck of
-3aac56d with 1 ns steps, switch widths scaled in a copy of the merged
-extraction and of the bridge latches, no new extraction, offsets and kickback
-not run): switches twice and three times as wide both read 2 LSB after each
-step (61 and 2 where the drawn switches give 60 and 3, and 63 and 0 is the
-final code). The switches' resistance is part of the lag but not all of it, and
-nothing was changed in the design.
+8. Gate equaliser (2026-12-25, scratch copies, then drawn). A clocked
+   diagnostic made for the model (see "model-step" under the model bench) had
+   found D_31's floating latch gates at -28 mV at the second sampling edge
+   against +13 mV of preamp output at slow, while the preamp alone recovers near
+   its own pole. Regeneration kicks the gates apart, and the switches, with
+   under 0.5 V of drive at 0.6 V and 1.08 V, do not take that out in one track
+   phase; switches two and three times as wide, tried in a copy of the
+   extraction, gave 2 LSB. An ideal switch (2 kohm) from gp to gn, closed by op
+   or on, so only after the decision and only until op and on fall at the start
+   of track, read 1 LSB at slow (scratch, the step deck of ec40b8e with the
+   switches added to every latch). NMOS of 0.5, 1 and 2 µm in its place read 1
+   LSB alike, where the early track of the same phase (NMOS in parallel with
+   each isolation switch, gated by op and on) read 2. The 0.5 µm pair is drawn
+   in ``cells/latch.spice`` and ``layout/slice.py``, each device sharing the
+   inner strip of its switch, so the slice grew from 118.8 to 122.9 µm. It moves
+   no preamp output, so the input is not kicked as in attempt 6.
+
+   Drawn and extracted (2026-12-25, ``signoff sim signoff/lahflash6.toml step``
+   at one corner a run, on a copy of the slice before its strap figures were
+   moved to the new width, beside other runs): 1 LSB at typical and slow and 0
+   at fast, after both steps. The codes after the up step read 62 then 63 at
+   typical and slow, and after the down step 1 then 0. We take that one code to
+   be the input network's, which the equaliser does not touch: in attempt 7 the
+   input line stood at 30.32 LSB at that sampling edge against 30.78 settled,
+   below the top point at 30.5 LSB. The line was not probed on this design.
+
+   The cost: each latch gate gained 7 fF of drawn wiring, 5.2 fF of it to its
+   mirror gate, and the coupling counts twice, so the slice's preamp time
+   constant rose from 3.05 to 3.42 ns at typical. A wider track spacing between
+   gp and gn took off 0.03 ns for 3.2 µm of height and was not kept, and the
+   pair drawn at the latch's axis coupled 4.0 fF and left gp and gn 1.7 fF apart.
+   The mismatch-free trip points stay within 0.31 mV (offset bench, no
+   mismatch, every corner).
 
 Run times
 ~~~~~~~~~
@@ -786,6 +806,10 @@ differed by up to 0.56 fF. The slice of fd6f68c changed this:
   Rerun on 2026-12-24 on the unchanged layout (fd2836b): the same figures, 16 of
   18 pairs within 0.3 fF, the two over being p0 against n0 (+3.13 fF) and p0
   against n1 (+1.25 fF) for the reason above.
+  Rerun on 2026-12-25 with the gate equaliser drawn: 16 of 18 pairs within 0.3
+  fF, gp against gn within 0.07 fF, op against on within 0.15 fF, the same two
+  preamp pairs over (+3.28 and +1.35 fF). Each gate now carries 17.8 fF, 5.2 of
+  it to its mirror gate, against 10.5 before.
 
 Mismatch-free trip points (``offset --samples 0``, two extracted slices, run
 6727603, resolved to 0.125 mV):
@@ -804,18 +828,19 @@ comes from the unequal output loads. The earlier slice read +1.81 mV on D_0.
 Straps for the array
 ~~~~~~~~~~~~~~~~~~~~
 
-Sixteen slices of 118.8 µm make a 1.90 mm array. ``cells/flash.spice`` joins
+Sixteen slices of 122.9 µm make a 1.97 mm array (118.8 µm and 1.90 mm before
+the gate equaliser; the figures below are for 122.9 µm, scaled by hand). ``cells/flash.spice`` joins
 them through the resistance of each strap section, with each section's
 capacitance from the slice's own extraction:
 
 =========== =============================== =================== ================================================
 Strap       Drawn                           Per slice           Over the array
 =========== =============================== =================== ================================================
-vssa, vdda  TopMetal2, 24.6 and 19.7 µm     0.053 and 0.066 ohm 0.8 and 1.0 mV at mid-array, fed from both ends
-vinp, vinn  TopMetal1, 4 µm                 0.53 ohm            about 12 ps of input delay spread
-s, sb, lb   Metal4, 3 µm                    3.5 ohm             28 ohm a half-array
-l           Metal4, 3.5 µm                  3.0 ohm             24 ohm a half-array
-vbn, vbp    Metal5, 2 µm                    5.2 ohm             kicks settle in 0.8 and 0.2 ns
+vssa, vdda  TopMetal2, 24.6 and 19.7 µm     0.055 and 0.069 ohm 0.8 and 1.1 mV at mid-array, fed from both ends
+vinp, vinn  TopMetal1, 4 µm                 0.55 ohm            about 12 ps of input delay spread
+s, sb, lb   Metal4, 3 µm                    3.6 ohm             29 ohm a half-array
+l           Metal4, 3.5 µm                  3.1 ohm             25 ohm a half-array
+vbn, vbp    Metal5, 2 µm                    5.4 ohm             kicks settle in 0.8 and 0.2 ns
 =========== =============================== =================== ================================================
 
 The thermometer outputs carry 21.6 fF each, 200 µm of Metal2 and a D input.
@@ -824,7 +849,7 @@ Planted layout fault
 ~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/slice_gate_strap_swap.patch`` straps the second finger of each
-input pair to the reference gate track. LVS catches it (58 NMOS against 54), and
+input pair to the reference gate track. LVS catches it (64 NMOS against 60 with the gate equaliser, 58 against 54 before), and
 the patch has followed every cut.
 
 Encoder and flow

@@ -242,13 +242,12 @@ added G1 to G8 and H1 to H5, and the preamp reset added K1.
      - On the drawn slice the step row reads 3 LSB at slow, where the schematic
        read 1 LSB. The conversion after the up step misses the top three points.
      - serious
-     - Not fixed. PMOS track switches of 1.5 and 2 µm gave 2 LSB each. The
-       cause is the high preamp output, which slews back from near vdda at about
-       10 µA against the bleed. A reset across each preamp's outputs in the hold
-       phase met 1 LSB in a trial outside the slice. Drawn into the slice it
-       kicked the input (K1) and was taken out.
-     - step bench on the extracted slice at every corner in CI, listed in
-       signoff/pending
+     - Fixed by the gate equaliser (G2). PMOS track switches of 1.5 and 2 µm
+       gave 2 LSB each. A reset across each preamp's outputs in the hold phase
+       met 1 LSB in a trial outside the slice; drawn into the slice it kicked
+       the input (K1) and was taken out. The lag was in the floating latch
+       gates, which the regeneration kicks apart.
+     - step bench on the extracted slice at every corner in CI
    * - D5
      - With the drawn slice the transistor ramp reads one code low a quarter
        LSB above every slice's first direct point, and the model does not, so
@@ -299,13 +298,16 @@ added G1 to G8 and H1 to H5, and the preamp reset added K1.
      - At slow the clipped preamp output near vdda slews back at about 10 µA,
        so the second conversion after a full-scale step misses by 3 LSB.
      - serious
-     - Not fixed (see K1). The hold-phase reset of the plan brought the step to
-       2 LSB but kicks the input, and was taken out. Diode-connected clamps
-       across the outputs reached 2 LSB and cost up to 28 % of τ; an ideal
-       clamp at 0.25 to 0.45 V meets the row, and a clamp gated from a replica
-       of the output common mode is the next attempt.
-     - step bench on the extracted slice at every corner in CI, listed in
-       signoff/pending
+     - The hold-phase reset of the plan brought the step to 2 LSB but kicks
+       the input (K1), and was taken out; clamps across the outputs reached 2
+       LSB at up to 28 % of τ. A clocked diagnostic then found the lag in the
+       floating latch gates, not the preamp. Each latch now has a gate
+       equaliser: two 0.5 µm NMOS from gp to gn, gated by op and by on, so the
+       gates are shorted from the decision to the start of track and no preamp
+       output moves. The step reads 1, 1 and 0 LSB at typical, slow and fast on
+       the extracted slice (single-corner runs, 2026-12-25). Its drawn gp-gn
+       coupling raised the slice's τ from 3.05 to 3.42 ns, which stays pending.
+     - step bench on the extracted slice at every corner in CI
    * - G3
      - Every strap through the slice was 200 nm of Metal3, about 770 ohm over
        the array, and the top and the clock bench modelled the lines between

@@ -186,6 +186,7 @@ NMOS_ORDER = (["xsn_p", "xin_p", "xrl_p", "xcn_p", "xqn2", "xqn1"], ["xtail1_a",
 PMOS_ORDER = (["xsp_p", "xpre_a", "xcp_p", "xqp2", "xqp1"], ["xtail2"],
               ["xqp3", "xqp4", "xcp_n", "xpre_b", "xsp_n"])
 SWITCHES = ("xsn_p", "xsp_p", "xsn_n", "xsp_n")
+EQUALISERS = (("xsn_p", "xeq_p"), ("xsn_n", "xeq_n"))
 HALVES = {"xtail1": ("xtail1_a", "xtail1_b")}  # one PCell a finger, the second mirrored
 MIRROR = [("gp", "gn"), ("fa", "fb"), ("op", "on"), ("qx", "qy"), ("out", "outb")]
 
@@ -212,6 +213,20 @@ def latch_groups(prefix, connections, index, flip):
             named[words[0]] = device(model, *nets, width, length, fingers)
     for name in SWITCHES:
         named[name].strips.reverse()
+
+    # Each gate equaliser shares the switch's inner strip on its gate net, so the
+    # two are one diffusion of two fingers and the row grows by one finger only.
+    for switch, equaliser in EQUALISERS:
+        first, second = named[switch], named.pop(equaliser)
+        if (first.model, first.finger_um, first.length_um) != (second.model, second.finger_um, second.length_um):
+            raise RuntimeError("%s must match %s to share its diffusion" % (equaliser, switch))
+        if second.strips[0] != first.strips[-1]:
+            second.strips.reverse()
+            second.gates.reverse()
+        if second.strips[0] != first.strips[-1]:
+            raise RuntimeError("%s shares no strip with %s" % (equaliser, switch))
+        first.strips += second.strips[1:]
+        first.gates += second.gates
 
     # The trickle's t1 strip joins the tail1 strip beside it on Metal1 and its
     # source drops to the ring, so it adds no riser on one side of the axis only.
@@ -973,7 +988,7 @@ def clearance(net, other):
 # STRAPS
 # Every strap that runs through the slice is the array's own line: a band the full
 # width of the slice, at the same height on both edges, so that sixteen abutted
-# slices make one line, 1.90 mm long for the slice's 118.8 um. Each of the strap's
+# slices make one line, 1.97 mm long for the slice's 122.9 um. Each of the strap's
 # tracks rises to its band through via stacks at four places, the mirror images of
 # each other about every latch's axis, and a Metal5 connector runs from a track to
 # a band that is not right above it. The bands lie over the rows, clear of every
@@ -986,10 +1001,10 @@ def clearance(net, other):
 # mid-ladder. A kick on a reference gate (about 0.37 pF) decays with
 # 203 ohm x 0.37 pF = 75 ps.
 RAIL_BAND = 5000        # TopMetal2 of a rail over the latches; the preamp bands cover two tracks
-INPUT_BAND = 4000       # TopMetal1, 18 mohm/sq: 0.53 ohm a slice, 4.3 ohm a half-array
-PHASE_BAND = 3000       # Metal4, 88 mohm/sq: 3.5 ohm a slice, 28 ohm a half-array
-L_BAND = 3500           # l, the heaviest phase: 3.0 ohm a slice, 24 ohm a half-array
-BIAS_BAND = 2000        # Metal5, 88 mohm/sq: 5.2 ohm a slice, 42 ohm a half-array
+INPUT_BAND = 4000       # TopMetal1, 18 mohm/sq: 0.55 ohm a slice, 4.4 ohm a half-array
+PHASE_BAND = 3000       # Metal4, 88 mohm/sq: 3.6 ohm a slice, 29 ohm a half-array
+L_BAND = 3500           # l, the heaviest phase: 3.1 ohm a slice, 25 ohm a half-array
+BIAS_BAND = 2000        # Metal5, 88 mohm/sq: 5.4 ohm a slice, 43 ohm a half-array
 TV1_ENCLOSURE = 420     # TV1.d
 RAIL_SPACE = 5000       # TM2.bR, between TopMetal2 lines over 5 um wide
 STACK_ORDER = ["vssa", "vinp", "vinn", "vbn", "vbp", "sb", "lb", "l", "s", "vdda"]
@@ -1017,7 +1032,7 @@ def draw_straps(slice_, width, rows, stacked, boundaries):
     # BANDS
     # vinp and vinn: 10 pF of gates over the array and 80 fF of wiring a slice,
     # driven at the centre from 200 ohm. The spread between the first and last
-    # preamp is about R_half C_half / 2 = 4.3 ohm x 5.6 pF / 2 = 12 ps (at most
+    # preamp is about R_half C_half / 2 = 4.4 ohm x 5.6 pF / 2 = 12 ps (at most
     # 20 ps). Both lie over the input pairs, a TM1 space apart, and under the same
     # vssa band.
     low = max(pairs.below.y(net) for net in ("vinp", "vinn")) + PAD_CLEAR
@@ -1027,8 +1042,8 @@ def draw_straps(slice_, width, rows, stacked, boundaries):
 
     # vssa and vdda: 7.7 mA over the array, fed from both ends, so the drop at
     # mid-array is I R / 8 (at most 5 mV). TopMetal2 (11 mohm/sq), 19.6 + 5.0 um
-    # of vssa and 11.9 + 7.8 um of vdda: 0.053 and 0.066 ohm a slice, 0.85 and
-    # 1.06 ohm end to end, 0.8 and 1.0 mV. No band is over the 30 um of Slt.c.
+    # of vssa and 11.9 + 7.8 um of vdda: 0.055 and 0.069 ohm a slice, 0.88 and
+    # 1.10 ohm end to end, 0.8 and 1.1 mV. No band is over the 30 um of Slt.c.
     # Each rail's two bands are joined at every stack place by TopMetal1 links,
     # 1.9 um wide, which pass under the other rail.
     link = vinp_high + TM1_SPACE + TOP_PAD2 // 2 + 50
@@ -1042,9 +1057,9 @@ def draw_straps(slice_, width, rows, stacked, boundaries):
              "vdda": (loads.above.y("vdda"), latch_p.above.y("vdda"))}
 
     # Phases, driven at the array centre, at most 20 ps of skew and 100 ps edges.
-    # The skew from the line is about R_half C_half / 2: s, sb and lb carry 76 to
-    # 90 fF a slice, 0.61 to 0.72 pF a half-array, so 28 ohm gives 8.5 to 10 ps. l carries 166 fF a slice in two channels, 1.33 pF, and its 3.5 um band
-    # gives 24 ohm and 16 ps. sb and lb lie over the latch PMOS row and s and l over
+    # The skew from the line is about R_half C_half / 2: s, sb and lb carry 78 to
+    # 93 fF a slice, 0.63 to 0.74 pF a half-array, so 29 ohm gives 9 to 11 ps. l carries
+    # 170 fF a slice in two channels, 1.36 pF, and its 3.5 um band gives 25 ohm and 17 ps. sb and lb lie over the latch PMOS row and s and l over
     # the latch NMOS row, clear of the latch gate tracks.
     p_low = max(latch_p.below.y(net) for net in ("sb", "l", "lb")) + PAD_CLEAR
     p_high = latch_p.above.y("vdda") - PAD_CLEAR
@@ -1057,7 +1072,7 @@ def draw_straps(slice_, width, rows, stacked, boundaries):
     # vbn and vbp: DC lines kicked by the phases, to settle to 0.1 LSB
     # within the track phase. About 37 pF of tail gates hang on vbn over a
     # half-array and 10 pF of bleed gates on vbp, so their time constants are about
-    # 42 ohm x 37 pF / 2 = 0.8 ns and 0.2 ns, against 6.25 ns of track: a kick
+    # 43 ohm x 37 pF / 2 = 0.8 ns and 0.2 ns, against 6.25 ns of track: a kick
     # decays by e^-8 before the sampling edge.
     # They lie over the tails, away from the preamp outputs, whose time constant a
     # phase band over the loads raised by a third.

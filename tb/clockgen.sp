@@ -22,10 +22,10 @@ xclock clk s sb l lb vdclk 0 clockgen
 
 * CLOCK ROW
 * The phases run from the array centre on the slice's own Metal4 straps (3 um,
-* l 3.5 um). Each section is one slice of 118.8 um: its strap resistance at
+* l 3.5 um). Each section is one slice of 122.88 um: its strap resistance at
 * 88 mohm/sq and the phase's wiring from the drawn slice's extraction, with four
 * latches on each tap. The first section from the centre is half a slice.
-.subckt row mid w1 w2 w3 w4 w5 w6 w7 w8 e1 e2 e3 e4 e5 e6 e7 e8 vssa rs=3.485 cs=72f
+.subckt row mid w1 w2 w3 w4 w5 w6 w7 w8 e1 e2 e3 e4 e5 e6 e7 e8 vssa rs=3.604 cs=74f
 rw1 mid w1 {rs/2}
 cw1 w1 vssa {cs}
 rw2 w1 w2 {rs}
@@ -60,10 +60,10 @@ re8 e7 e8 {rs}
 ce8 e8 vssa {cs}
 .ends row
 
-xrow_s s s_w1 s_w2 s_w3 s_w4 s_w5 s_w6 s_w7 s_w8 s_e1 s_e2 s_e3 s_e4 s_e5 s_e6 s_e7 s_e8 0 row rs=3.485 cs=71.6f
-xrow_sb sb sb_w1 sb_w2 sb_w3 sb_w4 sb_w5 sb_w6 sb_w7 sb_w8 sb_e1 sb_e2 sb_e3 sb_e4 sb_e5 sb_e6 sb_e7 sb_e8 0 row rs=3.485 cs=72.1f
-xrow_l l l_w1 l_w2 l_w3 l_w4 l_w5 l_w6 l_w7 l_w8 l_e1 l_e2 l_e3 l_e4 l_e5 l_e6 l_e7 l_e8 0 row rs=2.987 cs=151.4f
-xrow_lb lb lb_w1 lb_w2 lb_w3 lb_w4 lb_w5 lb_w6 lb_w7 lb_w8 lb_e1 lb_e2 lb_e3 lb_e4 lb_e5 lb_e6 lb_e7 lb_e8 0 row rs=3.485 cs=86f
+xrow_s s s_w1 s_w2 s_w3 s_w4 s_w5 s_w6 s_w7 s_w8 s_e1 s_e2 s_e3 s_e4 s_e5 s_e6 s_e7 s_e8 0 row rs=3.604 cs=76.5f
+xrow_sb sb sb_w1 sb_w2 sb_w3 sb_w4 sb_w5 sb_w6 sb_w7 sb_w8 sb_e1 sb_e2 sb_e3 sb_e4 sb_e5 sb_e6 sb_e7 sb_e8 0 row rs=3.604 cs=74.0f
+xrow_l l l_w1 l_w2 l_w3 l_w4 l_w5 l_w6 l_w7 l_w8 l_e1 l_e2 l_e3 l_e4 l_e5 l_e6 l_e7 l_e8 0 row rs=3.090 cs=155.8f
+xrow_lb lb lb_w1 lb_w2 lb_w3 lb_w4 lb_w5 lb_w6 lb_w7 lb_w8 lb_e1 lb_e2 lb_e3 lb_e4 lb_e5 lb_e6 lb_e7 lb_e8 0 row rs=3.604 cs=88.7f
 
 * LATCH INPUTS
 * Alternating decisions, so the loads switch as they do in use.

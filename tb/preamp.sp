@@ -35,6 +35,7 @@ xload_d outp outn track 0 0 track lload_d lloadb_d vdda vssa latch
 xload_i outp outn track 0 0 track lload_i lloadb_i vdda vssa latch
 clp outp 0 36f   ; drawn wiring, preamp 1 of the extracted slice
 cln outn 0 36f   ; drawn wiring, preamp 1 of the extracted slice
+cgn outp outn 10.4f   ; the two latches' drawn gp-gn coupling, 5.2 fF each, through the closed switches
 
 * FULL-RANGE PREAMP
 * Pair A balanced at the top of the input range and pair B at the bottom.
@@ -51,6 +52,7 @@ xload_edge_d edgep edgen track 0 0 track eload_d eloadb_d vdda vssa latch
 xload_edge_i edgep edgen track 0 0 track eload_i eloadb_i vdda vssa latch
 cep edgep 0 36f   ; drawn wiring, preamp 1 of the extracted slice
 cen edgen 0 36f   ; drawn wiring, preamp 1 of the extracted slice
+cge edgep edgen 10.4f   ; the two latches' drawn gp-gn coupling, 5.2 fF each, through the closed switches
 
 * THERMAL VOLTAGE
 bthermal thermal 0 v=8.617e-5*(temper+273.15)
