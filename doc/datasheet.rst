@@ -6,7 +6,9 @@ optical time-of-flight sensor on IHP SG13G2. It is built from sg13_lv devices an
 the kit's rppd resistors. A ladder of 31 rppd segments feeds 32 dual-pair
 preamps, each of which sets one odd comparison point. Each even point is a latch
 on the crossed outputs of two adjacent preamps, so no resistor network sits
-between the preamps and the 63 latches. The thermometer code is held in RS
+between the preamps and the 63 latches. Each latch holds the preamp outputs on
+floating gates and shorts its two gates together from its decision to the next
+track phase, so a full-scale step leaves no memory there. The thermometer code is held in RS
 latches and counted into a binary code by the encoder, so a single bubble moves
 the code by one LSB at most.
 
@@ -99,8 +101,8 @@ bias, clock driver and bridge latches from their schematics, with equal input st
 each bridge latch. Model figures are from the behavioural model
 in ``lahflash6/model.py``, whose parameters come from block simulations at the
 same corner and mismatch sample (the preamp bandwidth and noise on the drawn
-slice). Every figure is from one run of ``.ci/run`` on 2026-12-24, on a clean
-clone of commit eda5334 with an empty HOME (``signoff run`` on
+slice). Every figure is from one run of ``.ci/run`` on 2026-12-25, on a clean
+clone of commit 3051405 with an empty HOME (``signoff run`` on
 ``signoff/lahflash6.toml`` and ``signoff/slice.toml``). Both ended
 ``SIGNOFF OPEN`` on the rows of ``signoff/pending``. The LSB at the pins was
 7.625 mV at typical.
@@ -114,31 +116,31 @@ clone of commit eda5334 with an empty HOME (``signoff run`` on
    "Ramp, code reversals", "0", "0", "0", "0", "drawn slice", "ramp, both segments"
    "Ramp at 100 MS/s, missing codes (stretch)", "0", "0", "", "", "drawn slice", "ramp, one pass"
    "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "1", "0", "drawn slice", "ramp, pass 2"
-   "Step, error of the second conversion (pending)", "≤ 1 LSB", "1", "3", "0", "drawn slice", "step"
-   "Analog power at 80 MS/s", "≤ 12 mW", "10.04", "", "", "drawn slice", "ramp, quiet pass"
-   "Offset σ, first direct point", "≤ 2 mV", "1.18", "1.19", "1.20", "drawn slice", "offset, 30 samples"
-   "Offset σ, interpolated point", "≤ 2 mV", "1.34", "1.36", "1.43", "drawn slice", "offset, 30 samples"
-   "Offset σ, second direct point", "≤ 2 mV", "1.68", "1.69", "1.76", "drawn slice", "offset, 30 samples"
+   "Step, error of the second conversion", "≤ 1 LSB", "1", "1", "0", "drawn slice", "step"
+   "Analog power at 80 MS/s", "≤ 12 mW", "10.07", "", "", "drawn slice", "ramp, quiet pass"
+   "Offset σ, first direct point", "≤ 2 mV", "1.53", "1.47", "1.66", "drawn slice", "offset, 30 samples"
+   "Offset σ, interpolated point", "≤ 2 mV", "0.96", "0.92", "1.02", "drawn slice", "offset, 30 samples"
+   "Offset σ, second direct point", "≤ 2 mV", "1.62", "1.65", "1.63", "drawn slice", "offset, 30 samples"
    "Trip point without mismatch, worst of D_0, I_0, D_1, bridge", "±0.5 mV", "0.19", "0.06", "0.31", "drawn slice", "offset, no mismatch"
-   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.45", "34.62", "34.56", "model", "model, 3 samples"
+   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.20", "34.45", "34.70", "model", "model, 3 samples"
    "Model codes equal to the transistor ramp's", "≥ 95 %", "100", "", "", "model and drawn slice", "agreement, both segments"
    "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and drawn slice", "agreement, both segments"
    "Bias loop phase margin", "≥ 60°", "69.8", "77.1", "66.8", "schematic", "loop"
    "Bias loop start-up to 5 mV", "≤ 2000 ns", "642", "529", "773", "schematic", "startup"
    "Preamp gain at mid-scale", "≥ 6", "8.10", "7.98", "6.59", "schematic", "preamp"
    "Preamp gain at the top of the range", "≥ 6", "7.85", "6.88", "6.66", "schematic", "preamp"
-   "Preamp time constant, drawn wiring (pending)", "≤ 2.5 ns", "2.96", "2.49", "2.98", "schematic", "preamp"
-   "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "3.06", "2.79", "3.40", "schematic", "latch_offset, 30 samples"
-   "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.39", "2.68", "2.31", "schematic", "latch"
-   "Slowest clock phase edge on the drawn line", "≤ 100 ps", "71.9", "90.9", "62.0", "schematic", "clockgen"
-   "Clock phase skew across the array", "≤ 20 ps", "14.3", "14.2", "14.2", "schematic", "clockgen"
+   "Preamp time constant, drawn wiring (pending)", "≤ 2.5 ns", "3.35", "2.82", "3.35", "schematic", "preamp"
+   "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "2.89", "2.81", "3.12", "schematic", "latch_offset, 30 samples"
+   "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.23", "2.51", "2.14", "schematic", "latch"
+   "Slowest clock phase edge on the drawn line", "≤ 100 ps", "73.8", "93.1", "63.7", "schematic", "clockgen"
+   "Clock phase skew across the array", "≤ 20 ps", "15.2", "15.2", "15.1", "schematic", "clockgen"
    "Largest ladder tap error", "≤ 0.1 LSB", "2.6e-6", "2.6e-6", "2.5e-6", "schematic", "ladder"
    "Logic bench, failed checks", "0", "0", "", "", "RTL", "logic, 131,194 checks"
    "Unknown output bits after reset", "0", "0", "", "", "RTL", "logic, reset test"
    "Encoder router violations", "0", "0", "", "", "routed layout", "flow"
    "Encoder setup slack, 5 % derate", "≥ 0 ns", "", "1.54", "1.41", "routed layout", "flow, 100 MHz clock"
    "Encoder hold slack, 5 % derate", "≥ 0 ns", "", "0.587", "0.218", "routed layout", "flow"
-   "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.05", "2.56", "3.04", "extracted", "slice"
+   "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.42", "2.81", "3.39", "extracted", "slice"
 
 Rows marked pending are not met and stand in ``signoff/pending``. The logic and
 flow rows run once, since no process corner bears on them. The flow times the
@@ -151,29 +153,27 @@ Open items
 Each stands in ``signoff/pending`` with its best figure, and
 ``doc/design_notes.rst`` holds the attempts.
 
-* The latch decides a 1 mV input in 2.3 to 2.7 ns against the 1 ns of the
+* The latch decides a 1 mV input in 2.1 to 2.5 ns against the 1 ns of the
   latch row. Its trickle-fed first stage, which meets the offset rows, is the
   slower one; four attempts are recorded. The ramp and offset rows are met with
   this latch, and no decision error was seen.
-* The step row is missed at slow (3 LSB after both the up and the down step).
-  The high preamp output is pulled back from near vdda by its tail against its
-  bleed and its cross-coupled load. A hold-phase reset across the preamp outputs
-  reached 2 LSB but kicked the input line and was taken out; clamps across the
-  outputs were tried and recorded.
-* The preamp time constant reads 2.96 and 2.98 ns at typical and fast on the
-  preamp bench with the drawn wiring and 2.56 to 3.05 ns on the extracted slice,
-  against 2.5 ns: each output carries 34
-  to 37 fF of wiring against the 6 fF it was sized for.
-* After a full-scale step at slow the model reads the final code one conversion
-  before the transistors do (``make model-step``). A clipped-preamp recovery
-  taken from a block run did not close it, and a clocked diagnostic puts the lag
-  in the latches' floating gates, which the model does not carry. The agreement
-  row is met, but an ideal quantiser meets it too.
+* The preamp time constant reads 3.35 ns at typical and fast on the preamp bench with the drawn
+  wiring and 2.81 to 3.42 ns on the extracted slice, against 2.5 ns: each output
+  carries 34 to 37 fF of wiring against the 6 fF it was sized for, and the gate
+  equaliser's drawn gp-gn coupling (5.2 fF a latch) added about 0.4 ns.
+* ``make model-step`` (2026-12-25, outside CI) reads the same second conversion
+  as the transistors after both steps at typical and slow, and one code short
+  of the final code after both steps at fast, where the transistors read the
+  final code; 95, 89 and 79 % of 19 codes are equal. The model's preamp pole does not start from a
+  reset, and the agreement row is met, but an ideal quantiser meets it too.
 * The SNDR stretch goal of 35 dB is missed at every corner (model); the model
   puts it at a trip-point σ near 1.0 mV, about twice the input devices' area.
-* Outside CI: the crossing runs miss the preamp gain at the two hot 1.08 V
-  crossings (5.70 at worst) and the latch decision at all five. The rail-alone
-  supply runs moved at most 1 LSB at every corner.
+* ``.ci/run`` took 103 minutes against the plan's 95 (limit 120): the
+  agreement bench starts only after the 80 MS/s ramps.
+* Outside CI: the crossing runs, made before the gate equaliser, miss the
+  preamp gain at the two hot 1.08 V crossings (5.70 at worst) and the latch
+  decision at all five. The rail-alone supply runs, also made before it, moved
+  at most 1 LSB at every corner. Neither has been rerun on this design.
 
 Plots
 -----

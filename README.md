@@ -37,7 +37,7 @@ cross halfway between the two references.
 |---|---|---|
 | ladder | cells/ladder.spice | 31 rppd units of 25.5 ohm, each end half made of two units in parallel |
 | preamp | cells/preamp.spice | two NMOS pairs on 80 µA tails, diode and cross-coupled PMOS loads, PMOS bleeds from vbp |
-| latch | cells/latch.spice | transmission-gate isolation switches, precharged two-stage latch with a trickle-biased input pair, NOR RS latch |
+| latch | cells/latch.spice | transmission-gate isolation switches, precharged two-stage latch with a trickle-biased input pair, a gate equaliser closed from the decision to the next track phase, NOR RS latch |
 | slice | cells/slice.spice | preamps j and j+1 with latches D_j, I_j and D_(j+1) |
 | bias | cells/bias.spice | vbn mirror, quarter-size replica preamp at vrefl, reference load, Miller two-stage op-amp on vbp |
 | clockgen | cells/clockgen.spice | non-overlapping switch (s, sb) and latch (l, lb) phases |
@@ -59,17 +59,19 @@ cross halfway between the two references.
 
 ## Results
 
-Every figure below is from the run `.ci/run` of 2026-12-24 on a clean clone at
-commit eda5334 with an empty HOME and a copy of `../shared` beside the clone
-(exit 0 in 92 minutes on eight cores, inside the plan's 95; `signoff run` on
-`signoff/lahflash6.toml` took 77 minutes for its spec check and 12 for its
+Every figure below is from the run `.ci/run` of 2026-12-25 on a clean clone at
+commit 3051405 with an empty HOME and a copy of `../shared` beside the clone
+(exit 0 in 103 minutes on eight cores, over the plan's 95 and inside the 120 of the
+hard limit, so the run time stands in `signoff/pending`; `signoff run` on
+`signoff/lahflash6.toml` took 88 minutes for its spec check and 13 for its
 planted faults, and pytest 2). Figures marked drawn slice are extracted: the converter benches
 with the mirrored slice's capacitance extraction in every slice, joined through
 the resistance of its straps, and the other cells from their schematics.
 Figures marked schematic are block benches of the schematic cells, and model
 figures are the behavioural model's. The LSB measured at the pins is 7.625 mV
-(agreement bench, typical). The spec check ended OPEN on the three rows of
-`signoff/pending` marked pending below, and every planted fault was caught.
+(agreement bench, typical). Each configuration's spec check ended OPEN on its rows of
+`signoff/pending` marked pending below (two for the converter, one for the slice),
+and every planted fault was caught.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -78,38 +80,39 @@ figures are the behavioural model's. The LSB measured at the pins is 7.625 mV
 | Ramp, code reversals (drawn slice) | 0 | 0 | 0 | 0 | ramp, both segments |
 | Ramp at 100 MS/s, missing codes (stretch, drawn slice) | 0 | 0 |  |  | ramp, fclk = 100 MHz, one pass |
 | Supply noise in phase, largest code move (drawn slice) | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
-| Step, error of the second conversion (drawn slice, pending) | ≤ 1 LSB | 1 | 3 | 0 | step, both directions |
-| Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 10.0 |  |  | ramp, quiet pass |
-| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.18 | 1.19 | 1.20 | offset, 30 samples |
-| Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 1.34 | 1.36 | 1.43 | offset, 30 samples |
-| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.68 | 1.69 | 1.76 | offset, 30 samples |
-| Trip point without mismatch, D_0, I_0, D_1, bridge (drawn slice) | ±0.5 mV | +0.19, -0.06, -0.19, -0.06 | +0.06, +0.06, -0.06, +0.06 | +0.31, -0.19, -0.31, -0.06 | offset, no mismatch |
-| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.45 | 34.62 | 34.56 | model, 3 samples |
+| Step, error of the second conversion (drawn slice) | ≤ 1 LSB | 1 | 1 | 0 | step, both directions |
+| Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 10.1 |  |  | ramp, quiet pass |
+| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.53 | 1.47 | 1.66 | offset, 30 samples |
+| Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 0.96 | 0.92 | 1.02 | offset, 30 samples |
+| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.62 | 1.65 | 1.63 | offset, 30 samples |
+| Trip point without mismatch, D_0, I_0, D_1, bridge (drawn slice) | ±0.5 mV | +0.19, -0.06, -0.06, -0.06 | +0.06, +0.06, +0.06, +0.06 | +0.31, -0.06, -0.06, -0.06 | offset, no mismatch |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.20 | 34.45 | 34.70 | model, 3 samples |
 | Model codes equal to the transistor ramp's (model and drawn slice; an ideal quantiser also 100) | ≥ 95 % | 100 |  |  | agreement, both segments |
 | Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
 | Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 77.1 | 66.8 | loop |
 | Bias loop start-up to 5 mV (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup |
 | Preamp gain at mid-scale (schematic) | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
 | Preamp gain at the top of the range (schematic) | ≥ 6 | 7.85 | 6.88 | 6.66 | preamp |
-| Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 2.96 | 2.49 | 2.98 | preamp |
-| Latch offset σ at its input, own common mode (schematic) | ≤ 3.5 mV | 3.06 | 2.79 | 3.40 | latch_offset, 30 samples |
-| Latch decision for 1 mV (schematic, pending) | ≤ 1 ns | 2.39 | 2.68 | 2.31 | latch |
-| Slowest clock phase edge on the drawn line (schematic) | ≤ 100 ps | 71.9 | 90.9 | 62.0 | clockgen |
-| Clock phase skew across the array (schematic) | ≤ 20 ps | 14.3 | 14.2 | 14.2 | clockgen |
+| Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 3.35 | 2.82 | 3.35 | preamp |
+| Latch offset σ at its input, own common mode (schematic) | ≤ 3.5 mV | 2.89 | 2.81 | 3.12 | latch_offset, 30 samples |
+| Latch decision for 1 mV (schematic, pending) | ≤ 1 ns | 2.23 | 2.51 | 2.14 | latch |
+| Slowest clock phase edge on the drawn line (schematic) | ≤ 100 ps | 73.8 | 93.1 | 63.7 | clockgen |
+| Clock phase skew across the array (schematic) | ≤ 20 ps | 15.2 | 15.2 | 15.1 | clockgen |
 | Largest ladder tap error (schematic) | ≤ 0.1 LSB | 2.6e-6 | 2.6e-6 | 2.5e-6 | ladder |
 | Logic bench, failed checks | 0 | 0 | | | logic, 131,194 checks |
 | Unknown output bits after reset | 0 | 0 | | | logic, reset test in Icarus |
 | Encoder flow, router violations | 0 | 0 | | | flow |
 | Encoder setup slack, slow and fast library, 5 % derate | ≥ 0 ns | 1.54 and 1.41 | | | flow, 100 MHz clock |
 | Encoder hold slack, slow and fast library, 5 % derate | ≥ 0 ns | 0.587 and 0.218 | | | flow |
-| Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.05 | 2.56 | 3.04 | slice, `signoff/slice.toml` |
+| Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.42 | 2.81 | 3.39 | slice, `signoff/slice.toml` |
 
 The logic and flow rows are run once, since no process corner bears on them, and the
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the run of eda5334. The rail-alone supply runs and the crossing runs of the
-present design are recorded in `doc/design_notes.rst`. Run times of each bench, the crossing runs, the rail-alone
+caught in the run of 3051405. The rail-alone supply runs and the crossing runs in
+`doc/design_notes.rst` were made before the gate equaliser and have not been rerun
+on this design. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
 
