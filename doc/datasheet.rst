@@ -8,7 +8,7 @@ preamps, each of which sets one odd comparison point. Each even point is a latch
 on the crossed outputs of two adjacent preamps, so no resistor network sits
 between the preamps and the 63 latches. Each latch holds the preamp outputs on
 floating gates and shorts its two gates together from its decision to the next
-track phase, so a full-scale step leaves no memory there. The thermometer code is held in RS
+track phase, so the previous decision's kick does not stay on them. The thermometer code is held in RS
 latches and counted into a binary code by the encoder, so a single bubble moves
 the code by one LSB at most.
 
@@ -157,6 +157,10 @@ Each stands in ``signoff/pending`` with its best figure, and
   latch row. Its trickle-fed first stage, which meets the offset rows, is the
   slower one; four attempts are recorded. The ramp and offset rows are met with
   this latch, and no decision error was seen.
+* The step row is met, but the second conversion after each full-scale step
+  reads one code short at typical and slow (extracted slice, run above). A probe
+  of the step deck at slow puts the loss in the preamp's recovery from overload,
+  not in the input line.
 * The preamp time constant reads 3.35 ns at typical and fast on the preamp bench with the drawn
   wiring and 2.81 to 3.42 ns on the extracted slice, against 2.5 ns: each output
   carries 34 to 37 fF of wiring against the 6 fF it was sized for, and the gate

@@ -200,10 +200,33 @@ oldest first:
    at one corner a run, on a copy of the slice before its strap figures were
    moved to the new width, beside other runs): 1 LSB at typical and slow and 0
    at fast, after both steps. The codes after the up step read 62 then 63 at
-   typical and slow, and after the down step 1 then 0. We take that one code to
-   be the input network's, which the equaliser does not touch: in attempt 7 the
-   input line was still 0.46 LSB short of its settled level at that sampling
-   edge (30.32 against 30.78 LSB). The line was not probed on this design.
+   typical and slow, and after the down step 1 then 0. The sign-off run of
+   3051405 read the same. That one code is a design fault within the row's
+   limit, and it is not mended (``step_code_lag`` in ``signoff/pending``).
+
+   Where the code is lost, probed on the step deck of that run at slow (ngspice
+   on a copy of the run folder with the input straps, D_31's preamp outputs and
+   latch gates saved; 2026-12-25). At the second sampling edge after the up
+   step, in LSB of 7.64 mV at the pins, against D_31's point at 31:
+
+   ==================== ========== ========== ============ ==========
+   Node                 Before     2nd edge   3rd edge     Settled
+   ==================== ========== ========== ============ ==========
+   input, pins          -31.35     31.11      31.37        31.35
+   input, slice 15      -31.35     31.11      31.37        31.35
+   p31 - n31            -661 mV    -25.0 mV   +18.6 mV     +17.8 mV
+   D_31 gates gp - gn   -658 mV    -46.4 mV   +16.1 mV     +16.6 mV
+   ==================== ========== ========== ============ ==========
+
+   The input line has 0.11 LSB to spare at that edge, and the first and last
+   slice see it within 0.01 LSB, so the input network is not what loses the
+   code (an earlier draft of this note said it was, from attempt 7's figure,
+   before the line had been probed). The preamp is: its output, clipped at
+   -661 mV, is still 31 mV short of the 6 mV that its input calls for, and the
+   latch gates follow it 21 mV further back through the switches. The down step
+   mirrors it. A preamp that leaves overload faster is the next attempt: the
+   plan's hold-phase reset kicks the input (attempt 6), and the equaliser's
+   coupling raised the preamp time constant that this recovery rides on.
 
    The cost: each latch gate gained 7 fF of drawn wiring, 5.2 fF of it to its
    mirror gate, and the coupling counts twice, so the slice's preamp time
@@ -212,6 +235,24 @@ oldest first:
    pair drawn at the latch's axis coupled 4.0 fF and left gp and gn 1.7 fF apart.
    The mismatch-free trip points stay within 0.31 mV (offset bench, no
    mismatch, every corner).
+
+   Failures met on the way, each on 2026-12-25:
+
+   * Drawn first as two devices of their own beside the switches, the pair made
+     the slice 129.7 µm wide and its preamp time constant 3.41 ns at typical.
+     Each device cost a group gap and its own contacts. Fix: each equaliser
+     shares its switch's inner strip on the gate net (``EQUALISERS`` in
+     ``layout/slice.py``), 122.9 µm.
+   * The clockgen bench at slow ran past its 2-minute time-out in a
+     ``signoff sim`` beside seven other runs, and took 1 minute 40 s alone. The
+     63 latch loads now carry two more devices each. Fix: the bench's time-out
+     is 4 minutes; the sign-off run of 3051405 took 1.0 to 1.7 minutes a corner.
+   * One latch offset sample (seed 12) at the slow corner with the typical
+     common mode of 0.85 V lost its operating point in every stepping method
+     with the equaliser, and converged without it. That pair of corner and
+     common mode is no row's: each latch offset row runs at its own corner, and
+     all 90 samples of the three rows converged in the sign-off run of 3051405.
+     Not mended; a crossing run that pairs them could meet it again.
 
 Run times
 ~~~~~~~~~

@@ -307,6 +307,9 @@ added G1 to G8 and H1 to H5, and the preamp reset added K1.
        output moves. The step reads 1, 1 and 0 LSB at typical, slow and fast on
        the extracted slice (single-corner runs, 2026-12-25). Its drawn gp-gn
        coupling raised the slice's τ from 3.05 to 3.42 ns, which stays pending.
+       The second conversion still reads one code short at typical and slow;
+       a probe puts that in the preamp's overload recovery (pending as
+       step_code_lag).
      - step bench on the extracted slice at every corner in CI
    * - G3
      - Every strap through the slice was 200 nm of Metal3, about 770 ohm over

@@ -106,7 +106,9 @@ and every planted fault was caught.
 | Encoder hold slack, slow and fast library, 5 % derate | ≥ 0 ns | 0.587 and 0.218 | | | flow |
 | Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.42 | 2.81 | 3.39 | slice, `signoff/slice.toml` |
 
-The logic and flow rows are run once, since no process corner bears on them, and the
+The step row is met, but after each full-scale step the second conversion still
+reads one code short at typical and slow; a probe at slow puts it in the preamp's
+recovery from overload (`step_code_lag` in `signoff/pending`). The logic and flow rows are run once, since no process corner bears on them, and the
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
