@@ -119,7 +119,7 @@ $(CROSSING_TARGETS): crossing-%: merged
 # its codes are compared with the transistor codes. Outside CI; results go in
 # doc/design_notes.rst.
 MODEL_STEP_CORNERS ?= typ_1p20V_27C slow_1p08V_m40C fast_1p32V_85C
-STEP_TIMES := 106.05e-9,206.05e-9
+STEP_TIMES := 106.05e-9,206.05e-9,306.05e-9,406.05e-9
 
 model-step: rtl venv merged
 	@status=0; for corner in $(MODEL_STEP_CORNERS); do \
