@@ -1,4 +1,4 @@
-.subckt bias ibias vrefl vbn vbp vdda vssa
+.subckt bias ibias vrefl vbn vbp vcl vdda vssa
 
 * TAIL BIAS
 xn0 ibias ibias vssa vssa sg13_lv_nmos w=16u l=2u ng=2   ; 20 uA unit, a quarter of a preamp tail
@@ -44,5 +44,17 @@ xn2 vbp vbn vssa vssa sg13_lv_nmos w=128u l=2u ng=16   ; 160 uA sink, eight tail
 * COMPENSATION
 xrz first zero vssa rppd w=1u l=10u b=0   ; about 2.6 kohm, left-half-plane zero
 xcc zero vbp cap_cmim w=60u l=60u   ; about 5.4 pF
+
+* CLAMP BIAS
+* vcl is one xcr gate-source voltage below a copy of one output's loads, so
+* each preamp's clamps sit at 1/18 of xcr's current at balance at every corner.
+* The copy keeps vcl off the loop's target, where the clamp gates made the
+* start-up bench take five times the Newton iterations. The capacitor goes to
+* vssa so that vcl rises through xcr at power-up: to vdda it followed the
+* supply up and took 4 to 5 us to come back down.
+xcm clampref clampref vdda vdda sg13_lv_pmos w=1.5u l=0.3u ng=1   ; 33 to 36 mV above the output common mode
+xcr vcl vcl clampref vdda sg13_lv_pmos w=72u l=0.13u ng=16   ; 18 times the 4 um of one preamp's clamps
+xcs vcl vbn vssa vssa sg13_lv_nmos w=0.8u l=8u ng=1   ; 0.23 to 0.30 uA from the tail mirror
+xcd vcl vssa cap_cmim w=30u l=30u   ; about 1.4 pF
 
 .ends bias

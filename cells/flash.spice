@@ -59,6 +59,7 @@ r14 x14 x15 {rs}
 .param rphase={wslice/3*0.088}      ; Metal4, 3 um
 .param rphase_l={wslice/3.5*0.088}  ; Metal4, 3.5 um
 .param rbias={wslice/2*0.088}       ; Metal5, 2 um
+.param rclamp={wslice/2*0.088}      ; Metal4, 2 um
 
 * STRAPS
 xstrap_vdda vdda vdda_0 vdda_1 vdda_2 vdda_3 vdda_4 vdda_5 vdda_6 vdda_7 vdda_8 vdda_9 vdda_10 vdda_11 vdda_12 vdda_13 vdda_14 vdda_15 strap_ends rs={rvdda}
@@ -71,6 +72,7 @@ xstrap_l l l_0 l_1 l_2 l_3 l_4 l_5 l_6 l_7 l_8 l_9 l_10 l_11 l_12 l_13 l_14 l_15
 xstrap_lb lb lb_0 lb_1 lb_2 lb_3 lb_4 lb_5 lb_6 lb_7 lb_8 lb_9 lb_10 lb_11 lb_12 lb_13 lb_14 lb_15 strap_centre rs={rphase}
 xstrap_vbn vbn vbn_0 vbn_1 vbn_2 vbn_3 vbn_4 vbn_5 vbn_6 vbn_7 vbn_8 vbn_9 vbn_10 vbn_11 vbn_12 vbn_13 vbn_14 vbn_15 strap_centre rs={rbias}
 xstrap_vbp vbp vbp_0 vbp_1 vbp_2 vbp_3 vbp_4 vbp_5 vbp_6 vbp_7 vbp_8 vbp_9 vbp_10 vbp_11 vbp_12 vbp_13 vbp_14 vbp_15 strap_centre rs={rbias}
+xstrap_vcl vcl vcl_0 vcl_1 vcl_2 vcl_3 vcl_4 vcl_5 vcl_6 vcl_7 vcl_8 vcl_9 vcl_10 vcl_11 vcl_12 vcl_13 vcl_14 vcl_15 strap_centre rs={rclamp}
 
 * REFERENCE LADDER
 xladder vrefh vrefl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vssa ladder
@@ -78,28 +80,28 @@ xladder vrefh vrefl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t1
 * BIAS AND CLOCK
 * Both sit at the array centre and take their supplies from the pins on lines of
 * their own, so the clock driver's current does not flow in the array's rails.
-xbias ibias vrefl vbn vbp vdda vssa bias
+xbias ibias vrefl vbn vbp vcl vdda vssa bias
 xclock clk s sb l lb vdda vssa clockgen
 
 * SLICES
 * Preamp j takes taps t(j) and t(31-j). Direct point D_j drives therm(2j) and
 * interpolated point I_j drives therm(2j+1).
-xslice0 vinp_0 vinn_0 t0 t31 t1 t30 vbn_0 vbp_0 s_0 sb_0 l_0 lb_0 p0 n0 p1 n1 therm0 therm1 therm2 vdda_0 vssa_0 slice
-xslice1 vinp_1 vinn_1 t2 t29 t3 t28 vbn_1 vbp_1 s_1 sb_1 l_1 lb_1 p2 n2 p3 n3 therm4 therm5 therm6 vdda_1 vssa_1 slice
-xslice2 vinp_2 vinn_2 t4 t27 t5 t26 vbn_2 vbp_2 s_2 sb_2 l_2 lb_2 p4 n4 p5 n5 therm8 therm9 therm10 vdda_2 vssa_2 slice
-xslice3 vinp_3 vinn_3 t6 t25 t7 t24 vbn_3 vbp_3 s_3 sb_3 l_3 lb_3 p6 n6 p7 n7 therm12 therm13 therm14 vdda_3 vssa_3 slice
-xslice4 vinp_4 vinn_4 t8 t23 t9 t22 vbn_4 vbp_4 s_4 sb_4 l_4 lb_4 p8 n8 p9 n9 therm16 therm17 therm18 vdda_4 vssa_4 slice
-xslice5 vinp_5 vinn_5 t10 t21 t11 t20 vbn_5 vbp_5 s_5 sb_5 l_5 lb_5 p10 n10 p11 n11 therm20 therm21 therm22 vdda_5 vssa_5 slice
-xslice6 vinp_6 vinn_6 t12 t19 t13 t18 vbn_6 vbp_6 s_6 sb_6 l_6 lb_6 p12 n12 p13 n13 therm24 therm25 therm26 vdda_6 vssa_6 slice
-xslice7 vinp_7 vinn_7 t14 t17 t15 t16 vbn_7 vbp_7 s_7 sb_7 l_7 lb_7 p14 n14 p15 n15 therm28 therm29 therm30 vdda_7 vssa_7 slice
-xslice8 vinp_8 vinn_8 t16 t15 t17 t14 vbn_8 vbp_8 s_8 sb_8 l_8 lb_8 p16 n16 p17 n17 therm32 therm33 therm34 vdda_8 vssa_8 slice
-xslice9 vinp_9 vinn_9 t18 t13 t19 t12 vbn_9 vbp_9 s_9 sb_9 l_9 lb_9 p18 n18 p19 n19 therm36 therm37 therm38 vdda_9 vssa_9 slice
-xslice10 vinp_10 vinn_10 t20 t11 t21 t10 vbn_10 vbp_10 s_10 sb_10 l_10 lb_10 p20 n20 p21 n21 therm40 therm41 therm42 vdda_10 vssa_10 slice
-xslice11 vinp_11 vinn_11 t22 t9 t23 t8 vbn_11 vbp_11 s_11 sb_11 l_11 lb_11 p22 n22 p23 n23 therm44 therm45 therm46 vdda_11 vssa_11 slice
-xslice12 vinp_12 vinn_12 t24 t7 t25 t6 vbn_12 vbp_12 s_12 sb_12 l_12 lb_12 p24 n24 p25 n25 therm48 therm49 therm50 vdda_12 vssa_12 slice
-xslice13 vinp_13 vinn_13 t26 t5 t27 t4 vbn_13 vbp_13 s_13 sb_13 l_13 lb_13 p26 n26 p27 n27 therm52 therm53 therm54 vdda_13 vssa_13 slice
-xslice14 vinp_14 vinn_14 t28 t3 t29 t2 vbn_14 vbp_14 s_14 sb_14 l_14 lb_14 p28 n28 p29 n29 therm56 therm57 therm58 vdda_14 vssa_14 slice
-xslice15 vinp_15 vinn_15 t30 t1 t31 t0 vbn_15 vbp_15 s_15 sb_15 l_15 lb_15 p30 n30 p31 n31 therm60 therm61 therm62 vdda_15 vssa_15 slice
+xslice0 vinp_0 vinn_0 t0 t31 t1 t30 vbn_0 vbp_0 vcl_0 s_0 sb_0 l_0 lb_0 p0 n0 p1 n1 therm0 therm1 therm2 vdda_0 vssa_0 slice
+xslice1 vinp_1 vinn_1 t2 t29 t3 t28 vbn_1 vbp_1 vcl_1 s_1 sb_1 l_1 lb_1 p2 n2 p3 n3 therm4 therm5 therm6 vdda_1 vssa_1 slice
+xslice2 vinp_2 vinn_2 t4 t27 t5 t26 vbn_2 vbp_2 vcl_2 s_2 sb_2 l_2 lb_2 p4 n4 p5 n5 therm8 therm9 therm10 vdda_2 vssa_2 slice
+xslice3 vinp_3 vinn_3 t6 t25 t7 t24 vbn_3 vbp_3 vcl_3 s_3 sb_3 l_3 lb_3 p6 n6 p7 n7 therm12 therm13 therm14 vdda_3 vssa_3 slice
+xslice4 vinp_4 vinn_4 t8 t23 t9 t22 vbn_4 vbp_4 vcl_4 s_4 sb_4 l_4 lb_4 p8 n8 p9 n9 therm16 therm17 therm18 vdda_4 vssa_4 slice
+xslice5 vinp_5 vinn_5 t10 t21 t11 t20 vbn_5 vbp_5 vcl_5 s_5 sb_5 l_5 lb_5 p10 n10 p11 n11 therm20 therm21 therm22 vdda_5 vssa_5 slice
+xslice6 vinp_6 vinn_6 t12 t19 t13 t18 vbn_6 vbp_6 vcl_6 s_6 sb_6 l_6 lb_6 p12 n12 p13 n13 therm24 therm25 therm26 vdda_6 vssa_6 slice
+xslice7 vinp_7 vinn_7 t14 t17 t15 t16 vbn_7 vbp_7 vcl_7 s_7 sb_7 l_7 lb_7 p14 n14 p15 n15 therm28 therm29 therm30 vdda_7 vssa_7 slice
+xslice8 vinp_8 vinn_8 t16 t15 t17 t14 vbn_8 vbp_8 vcl_8 s_8 sb_8 l_8 lb_8 p16 n16 p17 n17 therm32 therm33 therm34 vdda_8 vssa_8 slice
+xslice9 vinp_9 vinn_9 t18 t13 t19 t12 vbn_9 vbp_9 vcl_9 s_9 sb_9 l_9 lb_9 p18 n18 p19 n19 therm36 therm37 therm38 vdda_9 vssa_9 slice
+xslice10 vinp_10 vinn_10 t20 t11 t21 t10 vbn_10 vbp_10 vcl_10 s_10 sb_10 l_10 lb_10 p20 n20 p21 n21 therm40 therm41 therm42 vdda_10 vssa_10 slice
+xslice11 vinp_11 vinn_11 t22 t9 t23 t8 vbn_11 vbp_11 vcl_11 s_11 sb_11 l_11 lb_11 p22 n22 p23 n23 therm44 therm45 therm46 vdda_11 vssa_11 slice
+xslice12 vinp_12 vinn_12 t24 t7 t25 t6 vbn_12 vbp_12 vcl_12 s_12 sb_12 l_12 lb_12 p24 n24 p25 n25 therm48 therm49 therm50 vdda_12 vssa_12 slice
+xslice13 vinp_13 vinn_13 t26 t5 t27 t4 vbn_13 vbp_13 vcl_13 s_13 sb_13 l_13 lb_13 p26 n26 p27 n27 therm52 therm53 therm54 vdda_13 vssa_13 slice
+xslice14 vinp_14 vinn_14 t28 t3 t29 t2 vbn_14 vbp_14 vcl_14 s_14 sb_14 l_14 lb_14 p28 n28 p29 n29 therm56 therm57 therm58 vdda_14 vssa_14 slice
+xslice15 vinp_15 vinn_15 t30 t1 t31 t0 vbn_15 vbp_15 vcl_15 s_15 sb_15 l_15 lb_15 p30 n30 p31 n31 therm60 therm61 therm62 vdda_15 vssa_15 slice
 
 * BRIDGE LATCHES
 * I_j for odd j sits between two slices, on p of preamp j and n of preamp j+1. It

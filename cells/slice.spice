@@ -1,8 +1,8 @@
-.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
+.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp vcl s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
 
 * PREAMPS J AND J+1
-xpre0 vinp vinn rp0 rn0 p0 n0 vbn vbp vdda vssa preamp
-xpre1 vinp vinn rp1 rn1 p1 n1 vbn vbp vdda vssa preamp
+xpre0 vinp vinn rp0 rn0 p0 n0 vbn vbp vcl vdda vssa preamp
+xpre1 vinp vinn rp1 rn1 p1 n1 vbn vbp vcl vdda vssa preamp
 
 * DIRECT AND INTERPOLATED POINTS
 * The interpolated latch compares p of preamp j with n of preamp j+1. The two

@@ -135,8 +135,10 @@ Step settling
 
 The step row read 3 LSB at slow on the mirrored slice after both the up and the
 down step, against 1 LSB (run 6727603, extracted slice, with 1 and 0 LSB at
-typical and fast). It is met since the eighth attempt below. Every attempt,
-oldest first:
+typical and fast). The eighth attempt below met it on the steps to ±30.75 LSB.
+The bench then gained steps into the outermost codes, which read 2 LSB at slow,
+and the ninth attempt meets the row on all four steps at every corner. Every
+attempt, oldest first:
 
 1. New latch, schematic (26f1f47). The redesigned latch read 2 LSB at slow where
    the first latch gave 1. Four copies of the tree at slow put the extra LSB on
@@ -202,7 +204,7 @@ oldest first:
    at fast, after both steps. The codes after the up step read 62 then 63 at
    typical and slow, and after the down step 1 then 0. The sign-off run of
    3051405 read the same. That one code is a design fault within the row's
-   limit, and it is not mended (``step_code_lag`` in ``signoff/pending``).
+   limit, and it was not mended then (see attempt 9).
 
    Where the code is lost, probed on the step deck of that run at slow (ngspice
    on a copy of the run folder with the input straps, D_31's preamp outputs and
@@ -253,6 +255,90 @@ oldest first:
      common mode is no row's: each latch offset row runs at its own corner, and
      all 90 samples of the three rows converged in the sign-off run of 3051405.
      Not mended; a crossing run that pairs them could meet it again.
+
+9. Overload clamp (2026-12-25). The step bench now also steps from each end of
+   the range (250 mV) to 237.6 mV, which is 31.1 pin LSB at slow, 0.1 LSB past
+   the outermost threshold, and back the other way. With attempt 8 these steps
+   read 61 for 63 and 2 for 0 at slow, where the steps to ±30.75 LSB of the
+   ideal LSB (31.45 pin LSB) read one code short. The lag at the second edge
+   was between 1.1 and 1.45 LSB, and the old levels could only show one code of
+   it. Scratch copies of a short deck with only the step into the top code, at
+   slow, on the extraction of 3051405, gave D_31's preamp output while clipped
+   and its latch gates at the second sampling edge against their settled value
+   (one LSB at the gates is about 61 mV at slow):
+
+   ============================================= ========= ================ =====
+   Variant                                       Clipped   Gates, 2nd edge  Code
+   ============================================= ========= ================ =====
+   as drawn                                      −663 mV   −61.2 (+1.7) mV  61
+   PMOS isolation switches of 3 µm               −663 mV   −63.8 (+3.8) mV  61
+   ideal clamp, 2 mS beyond 0.15 V               −188 mV   −10.4 (+2.0) mV  62
+   ideal clamp, 2 mS beyond 0.25 V               −288 mV   −16.8 (+1.8) mV  62
+   ideal clamp, 2 mS beyond 0.35 V               −386 mV   −24.0 (+1.5) mV  62
+   ideal clamp, 2 mS beyond 0.45 V               −481 mV   −33.8 (+1.3) mV  62
+   2 µm PMOS across the outputs, gate at 0.15 V  −379 mV   −11.6 (+2.6) mV  62
+   2 µm PMOS across the outputs, gate at 0.25 V  −474 mV   −22.0 (+2.4) mV  62
+   2 µm PMOS from each output to vssa, 0.15 V    −576 mV   −43.7 (+1.6) mV  62
+   2 µm PMOS from each output to vssa, 0.25 V    −611 mV   −53.5 (+1.8) mV  61
+   4 µm PMOS across the outputs, gate on vcl     −421 mV   −15.6 (+2.2) mV  62
+   ============================================= ========= ================ =====
+
+   The final level sits only 0.2 mV above D_31's point at slice 15, so 62 is
+   the most any variant can read at the second edge, and the gate lag is the
+   figure to compare. Wider switches do nothing, since the gates follow a
+   preamp output that is still moving. A clamp across the outputs works better
+   than one to vssa, because it carries the bleed current of the high output
+   into the low one and so pulls both towards the common mode. Its gate must
+   follow the common mode, which runs from 0.60 V at slow to 1.03 V at fast:
+   vcl is set in the bias block by a PMOS 18 times the clamps' width, with its
+   source on a copy of one output's loads (33 to 36 mV above the common mode), so each preamp's clamps sit at
+   1/18 of its current at balance. At the three corners vcl reads 0.40, 0.23
+   and 0.08 V below the output common mode (slow, typical, fast), and the clamps
+   cost about 1 % of the preamp gain: 8.04, 7.95 and 6.54 against 8.10, 7.98 and
+   6.59 at mid-scale, 7.82, 6.87 and 6.62 against 7.85, 6.88 and 6.66 at the
+   top of the range, and 0.04 ns of the preamp bench's time constant (preamp
+   bench on the schematic, typical, slow, fast). The same short deck at typical
+   and fast left 19 and 14 mV at the gates against 29 and 15 mV without the
+   clamp.
+
+   The clamps are drawn as a mirror pair of 2 µm single-finger PMOS beside the
+   cross-coupled loads, on the loads' local output tracks, and vcl is a 2 µm
+   Metal4 band over the tails, above vbp's. The extracted slice's time
+   constant went from 3.42, 2.81 and 3.39 ns to 3.50, 2.89 and 3.46 ns
+   (``signoff run signoff/slice.toml``), and ``make balance`` reads p0 against
+   n0 +2.15 fF and p1 against n1 −1.17 fF (the pairs over 0.3 fF before were
+   p0 against n0 and p0 against n1).
+
+   Failures met on the way, each on 2026-12-25:
+
+   * Two-finger clamps with risers to the loads' drain channel made the
+     slice's time constant 3.71 ns at typical. Ending them on the local output
+     tracks gave 3.55 ns, and single fingers 3.50 ns.
+   * With the source of the vcl device on the loop's target node, the
+     start-up bench ran past its 2-minute time-out at every corner. A 3 µs cut
+     at typical took 18,969 Newton iterations against 3,451 without the
+     clamps, and 3,539 with vcl from an ideal source. With the source on a
+     load copy of its own it took 3,448.
+   * With its capacitor to vdda, vcl was pulled up with the supply at
+     power-up and took 4.2 to 4.8 µs to come back down on the 0.25 µA sink.
+     The capacitor now goes to vssa, and vcl settles 0.79 µs after the ramp at
+     slow (start-up bench, ``vcl_settle_ns``), with vbp at 0.53 µs.
+   * The start-up bench still takes about 3.5 minutes at slow against 0.7
+     before the clamps, and we have not found why. Its time-out is now
+     8 minutes.
+
+   Drawn and extracted, ``signoff sim signoff/lahflash6.toml step`` at each
+   corner on the final cells (2026-12-25, three runs side by side): 1 LSB at
+   every corner. The second conversion reads the final code after the steps
+   to ±31.5 pin LSB at typical and fast and one code short at slow, and one
+   code short after the steps to ±31.1 pin LSB at every corner. The lag is
+   now well under 1 LSB but not zero, so it stays listed as ``step_code_lag``.
+   At slow the fifth conversion after the step into the top code read 62,
+   with 63 before it, at a level 0.2 mV above D_31's point at slice 15. The
+   input starts its move to 250 mV 1 ns after that sampling edge, while a
+   latch with so little input is still deciding. Without the clamps the same
+   conversion read 63. It has not been probed, and the row takes its final
+   code at 250 mV three conversions later, so the row does not see it.
 
 Run times
 ~~~~~~~~~

@@ -10,7 +10,8 @@ added F1 to F5 and V1 to V5, and bringing up the new latch added L1 and L2.
 Drawing the slice added D1 and D2, and standing it in the converter benches
 added D3 to D5. The planted fault on the SNDR row added M1, and the crossing
 runs added C1. A review of the drawn slice and of the plan revised after it
-added G1 to G8 and H1 to H5, and the preamp reset added K1.
+added G1 to G8 and H1 to H5, the preamp reset added K1, and steps into the
+outermost codes added K2.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +308,7 @@ added G1 to G8 and H1 to H5, and the preamp reset added K1.
        output moves. The step reads 1, 1 and 0 LSB at typical, slow and fast on
        the extracted slice (single-corner runs, 2026-12-25). Its drawn gp-gn
        coupling raised the slice's τ from 3.05 to 3.42 ns, which stays pending.
-       The second conversion still reads one code short at typical and slow;
-       a probe puts that in the preamp's overload recovery (pending as
-       step_code_lag).
+       The preamp's overload recovery is taken up in K2.
      - step bench on the extracted slice at every corner in CI
    * - G3
      - Every strap through the slice was 200 nm of Metal3, about 770 ohm over
@@ -427,3 +426,9 @@ added G1 to G8 and H1 to H5, and the preamp reset added K1.
        its place (see G2).
      - scratch runs of the step deck at slow with the reset as drawn, held open
        and as an early pulse, recorded in doc/design_notes.rst
+   * - K2
+     - A step ending 0.1 LSB past the outermost threshold reads 2 LSB at slow,
+       since the clipped preamp leaves the second conversion 1.3 LSB short.
+     - serious
+     - A PMOS clamp across each preamp's outputs, biased from a load copy.
+     - step bench, four steps, every corner

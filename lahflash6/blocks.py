@@ -160,10 +160,10 @@ def array_circuit(supply_step=False):
         "",
         "* LADDER, BIAS AND PREAMPS",
         "xladder vrefh vrefl " + " ".join(f"t{k}" for k in range(PREAMPS)) + " vssa ladder",
-        "xbias ibias vrefl vbn vbp vdda vssa bias",
+        "xbias ibias vrefl vbn vbp vcl vdda vssa bias",
     ]
     for j in range(PREAMPS):
-        lines.append(f"xpre{j} vinp vinn t{j} t{PREAMPS - 1 - j} p{j} n{j} vbn vbp vdda vssa preamp")
+        lines.append(f"xpre{j} vinp vinn t{j} t{PREAMPS - 1 - j} p{j} n{j} vbn vbp vcl vdda vssa preamp")
     return lines
 
 
@@ -469,10 +469,10 @@ def noise_circuit():
         "* and n0 the one from the slice below, each with its far input held at the",
         "* outputs' common mode and the strap estimate of cells/flash.spice.",
         "xladder vrefh vrefl " + " ".join(f"t{k}" for k in range(PREAMPS)) + " vssa ladder",
-        "xbias ibias vrefl vbn vbp vdda vssa bias",
+        "xbias ibias vrefl vbn vbp vcl vdda vssa bias",
         "cvbp vbp vdda 24p   ; bleed gates of the other preamps and strap, as in the preamp bench",
         "cvbn vbn vssa 60p   ; tail gates of the other preamps and strap",
-        f"xs vinp vinn t{j - 1} t{PREAMPS - j} t{j} t{PREAMPS - 1 - j} vbn vbp track 0 0 track"
+        f"xs vinp vinn t{j - 1} t{PREAMPS - j} t{j} t{PREAMPS - 1 - j} vbn vbp vcl track 0 0 track"
         " p0 n0 outp outn d0 i0 d1 vdda vssa slice",
         "xbridge_high outp far_high track 0 0 track bh bhb vdda vssa latch",
         "xbridge_low far_low n0 track 0 0 track bl blb vdda vssa latch",

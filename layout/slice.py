@@ -69,7 +69,7 @@ PAD_CLEAR = UPPER_PAD // 2 + BAND_SPACE
 STACK_FIRST = 1000      # first stack from a latch boundary
 STACK_STEP = 1000       # between the stacks of two nets
 
-STRAPS = ["vinp", "vinn", "vbn", "vbp", "s", "sb", "l", "lb", "vdda", "vssa"]
+STRAPS = ["vinp", "vinn", "vbn", "vbp", "vcl", "s", "sb", "l", "lb", "vdda", "vssa"]
 PHASES = ["s", "sb", "l", "lb"]
 RAILS = ["vdda", "vssa"]
 INPUTS = ["vinp", "vinn"]  # a free slot from local tracks: beside them vinn took 7 fF of tail nodes
@@ -113,7 +113,7 @@ def separation(net, other):
     return 1 if quiet(net) or quiet(other) else 0
 
 
-PORTS = ["vinp", "vinn", "rp0", "rn0", "rp1", "rn1", "vbn", "vbp", "s", "sb", "l", "lb",
+PORTS = ["vinp", "vinn", "rp0", "rn0", "rp1", "rn1", "vbn", "vbp", "vcl", "s", "sb", "l", "lb",
          "p0", "n0", "p1", "n1", "d0", "i0", "d1", "vdda", "vssa"]
 
 
@@ -333,7 +333,7 @@ def preamp_sizes():
         values = dict(re.findall(r"(\w+)=(\S+)", line))
         sizes[words[0]] = (words[5], microns(values["w"]), microns(values["l"]), int(values["ng"]))
     for first, second in (("xa1", "xb1"), ("xa1", "xa2"), ("xa1", "xb2"), ("xta", "xtb"), ("xdp", "xdn"),
-                          ("xcp", "xcn"), ("xbp", "xbn")):
+                          ("xcp", "xcn"), ("xbp", "xbn"), ("xcl_p", "xcl_n")):
         if sizes[first] != sizes[second]:
             raise RuntimeError("%s and %s differ in cells/preamp.spice" % (first, second))
     return sizes
@@ -352,6 +352,14 @@ def preamp_groups(vrp, vrn, outp, outn, tag):
     cross = interleaved(size["xcp"], "vdda", outn, outp, {outp: outn, outn: outp})
     bleeds = interleaved(size["xbp"], "vdda", outp, outn, {outp: "vbp", outn: "vbp"})
 
+    # The two clamps sit side by side as mirror images, so that each output has
+    # one inner and one outer strip. They end on the local output tracks, as the
+    # diodes and cross-coupled loads do: risers up to the drain channel made the
+    # slice's time constant 0.3 ns longer in place of 0.08 ns.
+    fingers = size["xcl_p"][3]
+    clamp_p = device(size["xcl_p"][0], outp, "vcl", outn, size["xcl_p"][1], size["xcl_p"][2], fingers)
+    clamp_n = device(size["xcl_n"][0], outn, "vcl", outp, size["xcl_n"][1], size["xcl_n"][2], fingers)
+
     # The diodes and cross-coupled loads are a quarter of the bleeds' height, and
     # full vdda risers beside their drain risers gave each output about 7 fF to
     # vdda. Their inner rail strips end on a local bar instead. Each diode also
@@ -359,10 +367,10 @@ def preamp_groups(vrp, vrn, outp, outn, tag):
     # two gates of the same net, so that no column crosses the row.
     for group in (diodes, cross):
         group.bar = True
-    for group in (diodes, cross):
+    for group in (diodes, cross, clamp_p, clamp_n):
         group.local = True
     diodes.through = {diodes.strips.index(outp), diodes.strips.index(outn)}
-    return nmos_tails, [pair_a, pair_b], [diodes, cross, bleeds]
+    return nmos_tails, [pair_a, pair_b], [diodes, cross, clamp_p, clamp_n, bleeds]
 
 
 class Row:
@@ -1004,10 +1012,10 @@ RAIL_BAND = 5000        # TopMetal2 of a rail over the latches; the preamp bands
 INPUT_BAND = 4000       # TopMetal1, 18 mohm/sq: 0.55 ohm a slice, 4.4 ohm a half-array
 PHASE_BAND = 3000       # Metal4, 88 mohm/sq: 3.6 ohm a slice, 29 ohm a half-array
 L_BAND = 3500           # l, the heaviest phase: 3.1 ohm a slice, 25 ohm a half-array
-BIAS_BAND = 2000        # Metal5, 88 mohm/sq: 5.4 ohm a slice, 43 ohm a half-array
+BIAS_BAND = 2000        # Metal4 or Metal5, 88 mohm/sq: 5.4 ohm a slice, 43 ohm a half-array
 TV1_ENCLOSURE = 420     # TV1.d
 RAIL_SPACE = 5000       # TM2.bR, between TopMetal2 lines over 5 um wide
-STACK_ORDER = ["vssa", "vinp", "vinn", "vbn", "vbp", "sb", "lb", "l", "s", "vdda"]
+STACK_ORDER = ["vssa", "vinp", "vinn", "vbn", "vbp", "vcl", "sb", "lb", "l", "s", "vdda"]
 
 
 def zone(low, high, sizes, space=BAND_SPACE):
@@ -1077,8 +1085,13 @@ def draw_straps(slice_, width, rows, stacked, boundaries):
     # They lie over the tails, away from the preamp outputs, whose time constant a
     # phase band over the loads raised by a third.
     # Every connector comes from above except vbn's, so none crosses a Metal5 band.
-    tail_bands = zone(bottom[tails], top[tails], [BIAS_BAND, BIAS_BAND])
-    for net, layer, (low, high) in zip(("vbn", "vbp"), (METAL5, METAL5), tail_bands):
+    # vcl is a DC line held by 1.4 pF at the bias block, with only the clamp
+    # gates on it (about 4 fF a preamp, 0.13 pF over the array), so the bias
+    # bands' 2 um is ample. Its band is Metal4 above the vbp band, so that its
+    # connector from the loads' gate channel crosses no Metal5 band, and vbp's
+    # crosses it on another layer.
+    tail_bands = zone(bottom[tails], top[tails], [BIAS_BAND, BIAS_BAND, BIAS_BAND])
+    for net, layer, (low, high) in zip(("vbn", "vbp", "vcl"), (METAL5, METAL5, METAL4), tail_bands):
         bands[net] = [(layer, low, high)]
 
     for net, layers in bands.items():
@@ -1198,7 +1211,7 @@ def build(out):
         "vssa": [tails.above, latch_n.above],
         "vdda": [loads.above, latch_p.above, latch_n.below],
         "vinp": [pairs.below], "vinn": [pairs.below],
-        "vbn": [tails.below], "vbp": [loads.below],
+        "vbn": [tails.below], "vbp": [loads.below], "vcl": [loads.below],
         "sb": [latch_p.below], "lb": [latch_p.below], "l": [latch_p.below, latch_n.below],
         "s": [latch_n.below],
     }

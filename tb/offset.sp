@@ -41,15 +41,15 @@ rinn srcn vinn 200
 * LADDER, BIAS AND CLOCK
 xladder vrefh vrefl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vssa ladder
-xbias ibias vrefl vbn vbp vdda vssa bias
+xbias ibias vrefl vbn vbp vcl vdda vssa bias
 xclock clk s sb l lb vdda vssa clockgen
 
 * SLICES AND THE BRIDGE
 * As at the bottom of the array: n0 feeds D_0 alone, and p3 would feed the next
 * bridge, which bears on none of the measured points and is left out.
-xslice0 vinp vinn t0 t31 t1 t30 vbn vbp s sb l lb p0 n0 p1 n1 direct_first interpolated
+xslice0 vinp vinn t0 t31 t1 t30 vbn vbp vcl s sb l lb p0 n0 p1 n1 direct_first interpolated
 + direct_second vdda vssa slice
-xslice1 vinp vinn t2 t29 t3 t28 vbn vbp s sb l lb p2 n2 p3 n3 next_first next_interpolated
+xslice1 vinp vinn t2 t29 t3 t28 vbn vbp vcl s sb l lb p2 n2 p3 n3 next_first next_interpolated
 + next_second vdda vssa slice
 xbridge p1 n2 s sb l lb bridge bridge_b vdda vssa latch
 

@@ -11,7 +11,7 @@ vssa vssa 0 0
 vrefl refl 0 0.675
 rrefl refl vrefl 10
 ibias 0 ibias 20u
-xbias ibias vrefl vbn vbp vdda vssa bias
+xbias ibias vrefl vbn vbp vcl vdda vssa bias
 cvbp vbp vdda 24p     ; bleed gates of the other 30 preamps and strap, estimate
 cvbn vbn vssa 60p     ; tail gates of the other 30 preamps and strap, estimate
 
@@ -30,7 +30,7 @@ rinn srcn inn 200
 vrmid refmid 0 0.8
 rrp refmid rpmid 100
 rrn refmid rnmid 100
-xmid inp inn rpmid rnmid outp outn vbn vbp vdda vssa preamp
+xmid inp inn rpmid rnmid outp outn vbn vbp vcl vdda vssa preamp
 xload_d outp outn track 0 0 track lload_d lloadb_d vdda vssa latch
 xload_i outp outn track 0 0 track lload_i lloadb_i vdda vssa latch
 clp outp 0 36f   ; drawn wiring, preamp 1 of the extracted slice
@@ -47,7 +47,7 @@ rtp topsrc topin 200
 rbn botsrc botin 200
 rtr top topref 100
 rbr bot botref 100
-xedge topin botin topref botref edgep edgen vbn vbp vdda vssa preamp
+xedge topin botin topref botref edgep edgen vbn vbp vcl vdda vssa preamp
 xload_edge_d edgep edgen track 0 0 track eload_d eloadb_d vdda vssa latch
 xload_edge_i edgep edgen track 0 0 track eload_i eloadb_i vdda vssa latch
 cep edgep 0 36f   ; drawn wiring, preamp 1 of the extracted slice

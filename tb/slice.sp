@@ -11,7 +11,7 @@ vssa vssa 0 0
 vrefl refl 0 0.675
 rrefl refl vrefl 10
 ibias 0 ibias 20u
-xbias ibias vrefl vbn vbp vdda vssa bias
+xbias ibias vrefl vbn vbp vcl vdda vssa bias
 cvbp vbp vdda 24p     ; bleed gates of the other 30 preamps and strap, estimate
 cvbn vbn vssa 60p     ; tail gates of the other 30 preamps and strap, estimate
 
@@ -40,7 +40,7 @@ rrp1 refmid rp1 100
 rrn1 refmid rn1 100
 
 * SLICE
-xslice vinp vinn rp0 rn0 rp1 rn1 vbn vbp s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa slice
+xslice vinp vinn rp0 rn0 rp1 rn1 vbn vbp vcl s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa slice
 
 * BRIDGE LATCHES
 * In the array n0 and p1 also feed the bridge latches of the neighbour slices,

@@ -425,13 +425,13 @@ def test_missing_header_fails(tmp_path):
 
 
 # SCHEMATIC OR DRAWN SLICE
-SCHEMATIC_NETLIST = """.subckt preamp vinp vinn vrp vrn outp outn vbn vbp vdda vssa
+SCHEMATIC_NETLIST = """.subckt preamp vinp vinn vrp vrn outp outn vbn vbp vcl vdda vssa
 .ends preamp
-.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
-xpre0 vinp vinn rp0 rn0 p0 n0 vbn vbp vdda vssa preamp
+.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp vcl s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
+xpre0 vinp vinn rp0 rn0 p0 n0 vbn vbp vcl vdda vssa preamp
 .ends slice
 """
-FLAT_NETLIST = """.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
+FLAT_NETLIST = """.subckt slice vinp vinn rp0 rn0 rp1 rn1 vbn vbp vcl s sb l lb p0 n0 p1 n1 d0 i0 d1 vdda vssa
 X20 xd1_t1 xd1_gp xd1_fa vssa sg13_lv_nmos w=6u l=0.8u ng=2
 .ends slice
 """

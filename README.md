@@ -20,7 +20,7 @@ single bubble moves the code by one LSB at most.
                           │                │               │
  vrefh ─┤ ½ │ 1 │ ... │ 1 │ ½ ├─ vrefl     │               │
          ladder, taps t0..t31              │               │
-   t(j), t(31-j) ──► [preamp 0]       [preamp 1]  ...  [preamp 31] ◄── vbn, vbp ── [bias loop] ◄── ibias
+   t(j), t(31-j) ──► [preamp 0]       [preamp 1]  ...  [preamp 31] ◄── vbn, vbp, vcl ── [bias loop] ◄── ibias
                       p0    n0         p1    n1          p31   n31
                       │ ╲   │          │ ╲   │           │     │
  clk ─► [clockgen] ─► [D0] [I0]       [D1] [I1]   ...   [D31]          63 latches with RS outputs
@@ -36,10 +36,10 @@ cross halfway between the two references.
 | Block | File | Contents |
 |---|---|---|
 | ladder | cells/ladder.spice | 31 rppd units of 25.5 ohm, each end half made of two units in parallel |
-| preamp | cells/preamp.spice | two NMOS pairs on 80 µA tails, diode and cross-coupled PMOS loads, PMOS bleeds from vbp |
+| preamp | cells/preamp.spice | two NMOS pairs on 80 µA tails, diode and cross-coupled PMOS loads, PMOS bleeds from vbp, a PMOS overload clamp between the outputs gated by vcl |
 | latch | cells/latch.spice | transmission-gate isolation switches, precharged two-stage latch with a trickle-biased input pair, a gate equaliser closed from the decision to the next track phase, NOR RS latch |
 | slice | cells/slice.spice | preamps j and j+1 with latches D_j, I_j and D_(j+1) |
-| bias | cells/bias.spice | vbn mirror, quarter-size replica preamp at vrefl, reference load, Miller two-stage op-amp on vbp |
+| bias | cells/bias.spice | vbn mirror, quarter-size replica preamp at vrefl, reference load, Miller two-stage op-amp on vbp, clamp bias vcl from a copy of one output's loads |
 | clockgen | cells/clockgen.spice | non-overlapping switch (s, sb) and latch (l, lb) phases |
 | flash | cells/flash.spice | the top: ladder, 16 slices joined through the resistance of their straps, 15 bridge latches, bias and clockgen |
 | encoder | rtl/encoder.sv | reset synchroniser, thermometer register, ones count, code register |
