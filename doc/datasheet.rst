@@ -105,10 +105,14 @@ each bridge latch. Model figures are from the behavioural model
 in ``lahflash6/model.py``, whose parameters come from block simulations at the
 same corner and mismatch sample (the preamp bandwidth and noise on the drawn
 slice). Every figure is from one run of ``.ci/run`` on 2026-12-25, on a clean
-clone of commit 3051405 with an empty HOME (``signoff run`` on
-``signoff/lahflash6.toml`` and ``signoff/slice.toml``). Both ended
-``SIGNOFF OPEN`` on the rows of ``signoff/pending``. The LSB at the pins was
-7.625 mV at typical.
+clone of commit bc72183 with an empty HOME (``signoff run`` on
+``signoff/lahflash6.toml`` and ``signoff/slice.toml``), except the start-up
+row. In that run the start-up bench at fast ran past its 8-minute time-out,
+so the converter's configuration ended ``SIGNOFF FAIL``. Every other row was
+met or stands in ``signoff/pending``, and the slice's configuration ended
+``SIGNOFF OPEN``. The start-up row comes from single runs of that bench at each
+corner with the 30-minute time-out (``signoff sim``, 2026-12-25). The LSB at
+the pins was 7.625 mV at typical.
 
 .. csv-table::
    :header: "Row", "Limit", "Typical", "Slow", "Fast", "From", "Bench"
@@ -118,21 +122,21 @@ clone of commit 3051405 with an empty HOME (``signoff run`` on
    "Ramp, missing codes", "0", "0", "0", "0", "drawn slice", "ramp, both segments"
    "Ramp, code reversals", "0", "0", "0", "0", "drawn slice", "ramp, both segments"
    "Ramp at 100 MS/s, missing codes (stretch)", "0", "0", "", "", "drawn slice", "ramp, one pass"
-   "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "1", "0", "drawn slice", "ramp, pass 2"
-   "Step, error of the second conversion", "≤ 1 LSB", "1", "1", "0", "drawn slice", "step"
-   "Analog power at 80 MS/s", "≤ 12 mW", "10.07", "", "", "drawn slice", "ramp, quiet pass"
-   "Offset σ, first direct point", "≤ 2 mV", "1.53", "1.47", "1.66", "drawn slice", "offset, 30 samples"
-   "Offset σ, interpolated point", "≤ 2 mV", "0.96", "0.92", "1.02", "drawn slice", "offset, 30 samples"
-   "Offset σ, second direct point", "≤ 2 mV", "1.62", "1.65", "1.63", "drawn slice", "offset, 30 samples"
+   "Supply noise in phase, largest code move", "≤ 1 LSB", "0", "0", "0", "drawn slice", "ramp, pass 2"
+   "Step, error of the second conversion, four steps", "≤ 1 LSB", "1", "1", "1", "drawn slice", "step"
+   "Analog power at 80 MS/s", "≤ 12 mW", "10.10", "", "", "drawn slice", "ramp, quiet pass"
+   "Offset σ, first direct point", "≤ 2 mV", "1.60", "1.54", "1.76", "drawn slice", "offset, 30 samples"
+   "Offset σ, interpolated point", "≤ 2 mV", "1.17", "1.14", "1.25", "drawn slice", "offset, 30 samples"
+   "Offset σ, second direct point", "≤ 2 mV", "1.53", "1.53", "1.57", "drawn slice", "offset, 30 samples"
    "Trip point without mismatch, worst of D_0, I_0, D_1, bridge", "±0.5 mV", "0.19", "0.06", "0.31", "drawn slice", "offset, no mismatch"
-   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "34.20", "34.45", "34.70", "model", "model, 3 samples"
+   "SNDR near 10 MHz at -1 dBFS, worst of 3 samples", "≥ 33 dB", "33.74", "33.74", "34.37", "model", "model, 3 samples"
    "Model codes equal to the transistor ramp's", "≥ 95 %", "100", "", "", "model and drawn slice", "agreement, both segments"
    "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and drawn slice", "agreement, both segments"
-   "Bias loop phase margin", "≥ 60°", "69.8", "77.1", "66.8", "schematic", "loop"
-   "Bias loop start-up to 5 mV", "≤ 2000 ns", "642", "529", "773", "schematic", "startup"
-   "Preamp gain at mid-scale", "≥ 6", "8.10", "7.98", "6.59", "schematic", "preamp"
-   "Preamp gain at the top of the range", "≥ 6", "7.85", "6.88", "6.66", "schematic", "preamp"
-   "Preamp time constant, drawn wiring (pending)", "≤ 2.5 ns", "3.35", "2.82", "3.35", "schematic", "preamp"
+   "Bias loop phase margin", "≥ 60°", "69.8", "78.1", "66.7", "schematic", "loop"
+   "Bias loop start-up to 5 mV", "≤ 2000 ns", "643", "529", "774", "schematic", "startup, single runs"
+   "Preamp gain at mid-scale", "≥ 6", "8.04", "7.95", "6.54", "schematic", "preamp"
+   "Preamp gain at the top of the range", "≥ 6", "7.82", "6.87", "6.62", "schematic", "preamp"
+   "Preamp time constant, drawn wiring (pending)", "≤ 2.5 ns", "3.39", "2.86", "3.38", "schematic", "preamp"
    "Latch offset σ at its input, own common mode", "≤ 3.5 mV", "2.89", "2.81", "3.12", "schematic", "latch_offset, 30 samples"
    "Latch decision for 1 mV (pending)", "≤ 1 ns", "2.23", "2.51", "2.14", "schematic", "latch"
    "Slowest clock phase edge on the drawn line", "≤ 100 ps", "73.8", "93.1", "63.7", "schematic", "clockgen"
@@ -143,7 +147,7 @@ clone of commit 3051405 with an empty HOME (``signoff run`` on
    "Encoder router violations", "0", "0", "", "", "routed layout", "flow"
    "Encoder setup slack, 5 % derate", "≥ 0 ns", "", "1.54", "1.41", "routed layout", "flow, 100 MHz clock"
    "Encoder hold slack, 5 % derate", "≥ 0 ns", "", "0.587", "0.218", "routed layout", "flow"
-   "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.42", "2.81", "3.39", "extracted", "slice"
+   "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.51", "2.90", "3.47", "extracted", "slice"
 
 Rows marked pending are not met and stand in ``signoff/pending``. The logic and
 flow rows run once, since no process corner bears on them. The flow times the
@@ -160,24 +164,31 @@ Each stands in ``signoff/pending`` with its best figure, and
   latch row. Its trickle-fed first stage, which meets the offset rows, is the
   slower one; four attempts are recorded. The ramp and offset rows are met with
   this latch, and no decision error was seen.
-* The step row is met, but the second conversion after each full-scale step
-  reads one code short at typical and slow (extracted slice, run above). A probe
-  of the step deck at slow puts the loss in the preamp's recovery from overload,
-  not in the input line.
-* The preamp time constant reads 3.35 ns at typical and fast on the preamp bench with the drawn
-  wiring and 2.81 to 3.42 ns on the extracted slice, against 2.5 ns: each output
-  carries 34 to 37 fF of wiring against the 6 fF it was sized for, and the gate
-  equaliser's drawn gp-gn coupling (5.2 fF a latch) added about 0.4 ns.
+* The step row is met at every corner on all four steps, including those that
+  end 0.1 LSB past the outermost thresholds. The second conversion still reads
+  one code short where the final level lies less than the remaining lag past a
+  threshold (about 0.3 LSB at the latch gates at slow).
+* The preamp time constant reads 3.38 to 3.39 ns at typical and fast on the
+  preamp bench with the drawn wiring and 2.89 to 3.50 ns on the extracted
+  slice, against 2.5 ns: each output carries 34 to 39 fF of wiring against the
+  6 fF it was sized for, the gate equaliser's drawn gp-gn coupling (5.2 fF a
+  latch) added about 0.4 ns and the overload clamps about 0.08 ns.
 * ``make model-step`` (2026-12-25, outside CI) reads the same second conversion
   as the transistors after both steps at typical and slow, and one code short
   of the final code after both steps at fast, where the transistors read the
-  final code; 95, 89 and 79 % of 19 codes are equal. The model's preamp pole does not start from a
-  reset, and the agreement row is met, but an ideal quantiser meets it too.
+  final code; 95, 89 and 79 % of 19 codes are equal. It was run before the
+  overload clamps and the four-step bench, the model has no clamp, and its
+  preamp pole does not start from a reset. The agreement row is met, but an
+  ideal quantiser meets it too.
 * The SNDR stretch goal of 35 dB is missed at every corner (model); the model
   puts it at a trip-point σ near 1.0 mV, about twice the input devices' area.
-* ``.ci/run`` took 103 minutes against the plan's 95 (limit 120): the
-  agreement bench starts only after the 80 MS/s ramps.
-* Outside CI: the crossing runs, made before the gate equaliser, miss the
+* ``.ci/run`` took 99 minutes on bc72183 against the plan's 95 (limit 120) and
+  ended with exit 2, since the start-up bench at fast ran past its 8-minute
+  time-out. With the overload clamps that bench needs several times the Newton
+  iterations, for a reason not yet found. Its time-out is now 30 minutes, and no
+  whole CI run has been made since.
+* Outside CI: the crossing runs, made before the gate equaliser and the
+  overload clamps, miss the
   preamp gain at the two hot 1.08 V crossings (5.70 at worst) and the latch
   decision at all five. The rail-alone supply runs, also made before it, moved
   at most 1 LSB at every corner. Neither has been rerun on this design.

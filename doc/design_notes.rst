@@ -323,9 +323,10 @@ attempt, oldest first:
      power-up and took 4.2 to 4.8 µs to come back down on the 0.25 µA sink.
      The capacitor now goes to vssa, and vcl settles 0.79 µs after the ramp at
      slow (start-up bench, ``vcl_settle_ns``), with vbp at 0.53 µs.
-   * The start-up bench still takes about 3.5 minutes at slow against 0.7
-     before the clamps, and we have not found why. Its time-out is now
-     8 minutes.
+   * The start-up bench still takes several times as long as before the
+     clamps, most of all in its held-low run at fast, and the sign-off run of
+     bc72183 stopped there on the 8-minute time-out. We have not found the
+     cause (see Run times), and its time-out is now 30 minutes.
 
    Drawn and extracted, ``signoff sim signoff/lahflash6.toml step`` at each
    corner on the final cells (2026-12-25, three runs side by side): 1 LSB at
@@ -390,6 +391,41 @@ the machine was loaded with other runs (so only side-by-side times compare):
   time points on a 24-period cut of the typical ramp. Of the points computed,
   27 % are rejected and 88 % of the time goes into the devices' load, so the
   step is not set by the iteration limit or the truncation tolerance alone.
+
+The sign-off run of bc72183 (2026-12-25, the overload clamps, the four-step
+bench and the locked rows in the order of their run times, nothing else running
+on the machine) ended with exit 2 after 99 minutes: pytest 2, the spec check 85
+and the planted faults 11. The start-up bench at fast ran past its 8-minute
+time-out, the only error of the run. Read from its run folders (minutes from
+the start of the spec check; only ends are read where a folder is made at the
+start):
+
+========================== ==== ================ ==================
+Bench                      Runs Each             Last end (minutes)
+========================== ==== ================ ==================
+ramp, both clocks          8    up to 63 min     63
+agreement                  2    33 min           36
+step (four steps)          3    not read         75
+offset                     93   0.9 to 1.6 min   86
+model                      9    2.2 to 2.8 min   62
+latch_offset               90   0.1 to 0.3 min   85
+latch                      3    3.5 to 4.2 min   85
+clockgen                   3    1.1 to 1.7 min   87
+startup                    3    2.0 to 6.2 min   86 (fast stopped at 8)
+========================== ==== ================ ==================
+
+With the agreement first, it ends long before the ramps, and the spec check now
+follows the slowest ramp and then the offset samples. Alone, the start-up bench
+took 1.9 minutes at typical, 2.5 at slow and 11.6 at fast with the clamps
+(``signoff sim``, three corners side by side, 2026-12-25), against 0.7 before
+them, and read 643, 529 and 774 ns to settle. Its held-low
+run at fast took 6 minutes beside two other runs, 156,830 Newton iterations with 701 rejected
+time points, against 17 s and 6,622 iterations with the clamp gates on an ideal
+source at vcl's value. With vbp held at vssa the time step climbs to 2 ns and
+is cut back to 250 ps over and over. A 10 pF capacitor on vcl, none, and
+``reltol`` of 1e-3 (3.2 minutes) did not remove it, and we have not found the
+cause. The bench's time-out is now 30 minutes, and no whole CI run has been
+made since.
 
 Three commits named here, eda5334, ca3566f and fd2836b, were made on
 2026-12-24 and did not land, since that session's machine was shut down; their
@@ -503,6 +539,7 @@ Each was ``.ci/run`` on a clean clone with an empty HOME on eight cores.
 ========= ========== ===================================================================
 Commit    Spec check Outcome
 ========= ========== ===================================================================
+bc72183   85 min     exit 2 in 99 min, FAIL on the start-up bench's time-out at fast
 3051405   88 min     exit 0 in 103 min, OPEN on the pending rows, planted faults 13 min
 eda5334   77 min     exit 0 in 92 min, OPEN on the pending rows, planted faults 12 min
 2860e53   91 min     exit 0 in 112 min, OPEN on the pending rows, planted faults 17 min

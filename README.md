@@ -60,18 +60,20 @@ cross halfway between the two references.
 ## Results
 
 Every figure below is from the run `.ci/run` of 2026-12-25 on a clean clone at
-commit 3051405 with an empty HOME and a copy of `../shared` beside the clone
-(exit 0 in 103 minutes on eight cores, over the plan's 95 and inside the 120 of the
-hard limit, so the run time stands in `signoff/pending`; `signoff run` on
-`signoff/lahflash6.toml` took 88 minutes for its spec check and 13 for its
-planted faults, and pytest 2). Figures marked drawn slice are extracted: the converter benches
-with the mirrored slice's capacitance extraction in every slice, joined through
-the resistance of its straps, and the other cells from their schematics.
-Figures marked schematic are block benches of the schematic cells, and model
-figures are the behavioural model's. The LSB measured at the pins is 7.625 mV
-(agreement bench, typical). Each configuration's spec check ended OPEN on its rows of
-`signoff/pending` marked pending below (two for the converter, one for the slice),
-and every planted fault was caught.
+commit bc72183 with an empty HOME and a copy of `../shared` beside the clone, on
+eight cores. That run ended with exit 2 after 99 minutes: the start-up bench at
+fast ran past its 8-minute time-out, so `signoff run` on `signoff/lahflash6.toml`
+ended `SIGNOFF FAIL` with every other row met or pending (spec check 85 minutes,
+planted faults 11, pytest 2). The time-out is now 30 minutes, and the start-up
+row below is from single runs of that bench at each corner after the change
+(`signoff sim`, 2026-12-25); no whole CI run has been made since. Figures
+marked drawn slice are extracted: the converter benches with the mirrored
+slice's capacitance extraction in every slice, joined through the resistance of
+its straps, and the other cells from their schematics. Figures marked schematic
+are block benches of the schematic cells, and model figures are the behavioural
+model's. The LSB measured at the pins is 7.625 mV (agreement bench, typical).
+The slice's configuration ended OPEN on its pending row, and every planted fault
+was caught.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -79,21 +81,21 @@ and every planted fault was caught.
 | Ramp, missing codes (drawn slice) | 0 | 0 | 0 | 0 | ramp, both segments |
 | Ramp, code reversals (drawn slice) | 0 | 0 | 0 | 0 | ramp, both segments |
 | Ramp at 100 MS/s, missing codes (stretch, drawn slice) | 0 | 0 |  |  | ramp, fclk = 100 MHz, one pass |
-| Supply noise in phase, largest code move (drawn slice) | ≤ 1 LSB | 0 | 1 | 0 | ramp, pass 2 |
-| Step, error of the second conversion (drawn slice) | ≤ 1 LSB | 1 | 1 | 0 | step, both directions |
+| Supply noise in phase, largest code move (drawn slice) | ≤ 1 LSB | 0 | 0 | 0 | ramp, pass 2 |
+| Step, error of the second conversion (drawn slice) | ≤ 1 LSB | 1 | 1 | 1 | step, four steps |
 | Analog power at 80 MS/s (drawn slice) | ≤ 12 mW | 10.1 |  |  | ramp, quiet pass |
-| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.53 | 1.47 | 1.66 | offset, 30 samples |
-| Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 0.96 | 0.92 | 1.02 | offset, 30 samples |
-| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.62 | 1.65 | 1.63 | offset, 30 samples |
+| Offset σ, first direct point (drawn slice) | ≤ 2 mV | 1.60 | 1.54 | 1.76 | offset, 30 samples |
+| Offset σ, interpolated point (drawn slice) | ≤ 2 mV | 1.17 | 1.14 | 1.25 | offset, 30 samples |
+| Offset σ, second direct point (drawn slice) | ≤ 2 mV | 1.53 | 1.53 | 1.57 | offset, 30 samples |
 | Trip point without mismatch, D_0, I_0, D_1, bridge (drawn slice) | ±0.5 mV | +0.19, -0.06, -0.06, -0.06 | +0.06, +0.06, +0.06, +0.06 | +0.31, -0.06, -0.06, -0.06 | offset, no mismatch |
-| SNDR, worst of 3 samples (model) | ≥ 33 dB | 34.20 | 34.45 | 34.70 | model, 3 samples |
+| SNDR, worst of 3 samples (model) | ≥ 33 dB | 33.74 | 33.74 | 34.37 | model, 3 samples |
 | Model codes equal to the transistor ramp's (model and drawn slice; an ideal quantiser also 100) | ≥ 95 % | 100 |  |  | agreement, both segments |
 | Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
-| Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 77.1 | 66.8 | loop |
-| Bias loop start-up to 5 mV (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup |
-| Preamp gain at mid-scale (schematic) | ≥ 6 | 8.10 | 7.98 | 6.59 | preamp |
-| Preamp gain at the top of the range (schematic) | ≥ 6 | 7.85 | 6.88 | 6.66 | preamp |
-| Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 3.35 | 2.82 | 3.35 | preamp |
+| Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 78.1 | 66.7 | loop |
+| Bias loop start-up to 5 mV (schematic) | ≤ 2000 ns | 643 | 529 | 774 | startup, single runs after the time-out change |
+| Preamp gain at mid-scale (schematic) | ≥ 6 | 8.04 | 7.95 | 6.54 | preamp |
+| Preamp gain at the top of the range (schematic) | ≥ 6 | 7.82 | 6.87 | 6.62 | preamp |
+| Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 3.39 | 2.86 | 3.38 | preamp |
 | Latch offset σ at its input, own common mode (schematic) | ≤ 3.5 mV | 2.89 | 2.81 | 3.12 | latch_offset, 30 samples |
 | Latch decision for 1 mV (schematic, pending) | ≤ 1 ns | 2.23 | 2.51 | 2.14 | latch |
 | Slowest clock phase edge on the drawn line (schematic) | ≤ 100 ps | 73.8 | 93.1 | 63.7 | clockgen |
@@ -104,16 +106,22 @@ and every planted fault was caught.
 | Encoder flow, router violations | 0 | 0 | | | flow |
 | Encoder setup slack, slow and fast library, 5 % derate | ≥ 0 ns | 1.54 and 1.41 | | | flow, 100 MHz clock |
 | Encoder hold slack, slow and fast library, 5 % derate | ≥ 0 ns | 0.587 and 0.218 | | | flow |
-| Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.42 | 2.81 | 3.39 | slice, `signoff/slice.toml` |
+| Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.51 | 2.90 | 3.47 | slice, `signoff/slice.toml` |
 
-The step row is met, but after each full-scale step the second conversion still
-reads one code short at typical and slow; a probe at slow puts it in the preamp's
-recovery from overload (`step_code_lag` in `signoff/pending`). The logic and flow rows are run once, since no process corner bears on them, and the
+The step bench steps to ±30.75 LSB of the ideal LSB and from each end of the
+range to 0.1 pin LSB past the outermost thresholds. The step row is met on all
+four at every corner, but the second conversion still reads one code short
+where the final level lies less than the remaining lag past a threshold
+(`step_code_lag` in `signoff/pending`). The clamps added devices and renumbered
+the extracted ones, so each fixed-seed sample now draws other mismatch. The
+offset σ moved by up to 0.21 mV and the SNDR by up to 0.5 dB against the run of
+3051405, which we have not separated from any effect of the clamps themselves.
+The logic and flow rows are run once, since no process corner bears on them, and the
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the run of 3051405. The rail-alone supply runs and the crossing runs in
-`doc/design_notes.rst` were made before the gate equaliser and have not been rerun
+caught in the run of bc72183. The rail-alone supply runs and the crossing runs in
+`doc/design_notes.rst` were made before the gate equaliser and the overload clamps and have not been rerun
 on this design. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
 review findings with the runs that cover them in `doc/design_review.rst`.
