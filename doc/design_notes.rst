@@ -84,6 +84,9 @@ alone, so ``tb/converter.inc`` loosens them to ``reltol=1e-3`` and keeps gear.
   The landing run after 6727603 (a89f4cc, documents only since) took 103
   minutes against 86 here, so the spec
   check has to come down by about 8 minutes to stay inside the plan's 95 there.
+* The start-up deck sets the trapezoidal rule at 1e-3 (2026-12-25), where gear
+  at 3e-4 cut its step over and over with vbp held at vssa once the overload
+  clamps were in (see Run times). Its settling times moved by under 1 ns.
 * The block benches keep 3e-4, because a looser tolerance lengthens a measured
   edge. The slowest clock edge at slow reads 97.4 ps at 3e-4 and 99.7 ps (gear)
   or 100.8 ps (trapezoidal) at 1e-3, against the 100 ps row. The offset bench at
@@ -326,7 +329,8 @@ attempt, oldest first:
    * The start-up bench still takes several times as long as before the
      clamps, most of all in its held-low run at fast, and the sign-off run of
      bc72183 stopped there on the 8-minute time-out. We have not found the
-     cause (see Run times), and its time-out is now 30 minutes.
+     cause. The deck now integrates with the trapezoidal rule at a reltol of
+     1e-3, which takes 2.9 minutes at fast (see Run times).
 
    Drawn and extracted, ``signoff sim signoff/lahflash6.toml step`` at each
    corner on the final cells (2026-12-25, three runs side by side): 1 LSB at
@@ -424,8 +428,12 @@ time points, against 17 s and 6,622 iterations with the clamp gates on an ideal
 source at vcl's value. With vbp held at vssa the time step climbs to 2 ns and
 is cut back to 250 ps over and over. A 10 pF capacitor on vcl, none, and
 ``reltol`` of 1e-3 (3.2 minutes) did not remove it, and we have not found the
-cause. The bench's time-out is now 30 minutes, and no whole CI run has been
-made since.
+cause. On the whole deck at fast, gear took 11.6 minutes, gear at 1e-3 6.4,
+the trapezoidal rule at 3e-4 7.3 and the trapezoidal rule at 1e-3 3.1, all with
+settling times within 1 ns of each other. The deck now sets the trapezoidal
+rule at 1e-3, since it has no co-simulation to send back in time, and took 1.2,
+1.8 and 2.9 minutes at typical, slow and fast (642, 529 and 773 ns). Its
+time-out is 10 minutes, and no whole CI run has been made since.
 
 Three commits named here, eda5334, ca3566f and fd2836b, were made on
 2026-12-24 and did not land, since that session's machine was shut down; their

@@ -4,6 +4,13 @@
 .include cells/preamp.spice
 .include cells/bias.spice
 
+* INTEGRATION
+* With vbp held at vssa, gear at the sign-off reltol kept cutting its step from
+* 2 ns to 250 ps once the clamp gates were on vcl, and the run at fast took 11.6
+* minutes. Trapezoidal at 1e-3 took 3.1 and gave the same settling times within
+* 1 ns. This deck has no co-simulation to send back in time.
+.option method=trap reltol=1e-3
+
 * SUPPLIES AND REFERENCES
 * Every bench source ramps with vdda over 1 us.
 vdda vdda 0 pwl(0 0 1u {vdd})

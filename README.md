@@ -64,9 +64,11 @@ commit bc72183 with an empty HOME and a copy of `../shared` beside the clone, on
 eight cores. That run ended with exit 2 after 99 minutes: the start-up bench at
 fast ran past its 8-minute time-out, so `signoff run` on `signoff/lahflash6.toml`
 ended `SIGNOFF FAIL` with every other row met or pending (spec check 85 minutes,
-planted faults 11, pytest 2). The time-out is now 30 minutes, and the start-up
-row below is from single runs of that bench at each corner after the change
-(`signoff sim`, 2026-12-25); no whole CI run has been made since. Figures
+planted faults 11, pytest 2). That bench now integrates with the trapezoidal
+rule at a reltol of 1e-3, which took its run at fast from 11.6 to 2.9 minutes
+with the same settling times within 1 ns, and its time-out is 10 minutes. The
+start-up row below is from single runs of that bench at each corner after the
+change (`signoff sim`, 2026-12-25); no whole CI run has been made since. Figures
 marked drawn slice are extracted: the converter benches with the mirrored
 slice's capacitance extraction in every slice, joined through the resistance of
 its straps, and the other cells from their schematics. Figures marked schematic
@@ -92,7 +94,7 @@ was caught.
 | Model codes equal to the transistor ramp's (model and drawn slice; an ideal quantiser also 100) | ≥ 95 % | 100 |  |  | agreement, both segments |
 | Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
 | Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 78.1 | 66.7 | loop |
-| Bias loop start-up to 5 mV (schematic) | ≤ 2000 ns | 643 | 529 | 774 | startup, single runs after the time-out change |
+| Bias loop start-up to 5 mV (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup, single runs after the change |
 | Preamp gain at mid-scale (schematic) | ≥ 6 | 8.04 | 7.95 | 6.54 | preamp |
 | Preamp gain at the top of the range (schematic) | ≥ 6 | 7.82 | 6.87 | 6.62 | preamp |
 | Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 3.39 | 2.86 | 3.38 | preamp |
