@@ -49,7 +49,7 @@ xcc zero vbp cap_cmim w=60u l=60u   ; about 5.4 pF
 * vcl is one xcr gate-source voltage below a copy of one output's loads, so
 * each preamp's clamps sit at 1/18 of xcr's current at balance at every corner.
 * The copy keeps vcl off the loop's target, where the clamp gates made the
-* start-up bench take five times the Newton iterations. The capacitor goes to
+* start-up ramp take five times the Newton iterations. The capacitor goes to
 * vssa so that vcl rises through xcr at power-up: to vdda it followed the
 * supply up and took 4 to 5 us to come back down.
 xcm clampref clampref vdda vdda sg13_lv_pmos w=1.5u l=0.3u ng=1   ; 33 to 36 mV above the output common mode

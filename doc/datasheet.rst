@@ -8,8 +8,8 @@ preamps, each of which sets one odd comparison point. Each even point is a latch
 on the crossed outputs of two adjacent preamps, so no resistor network sits
 between the preamps and the 63 latches. A PMOS clamp between each preamp's
 outputs, biased from a copy of the loads, keeps a clipped preamp from running
-its high output to vdda, so it recovers within a conversion after a full-scale
-step. Each latch holds the preamp outputs on
+its high output to vdda, so that the second conversion after a full-scale step
+is within 1 LSB of the final code. Each latch holds the preamp outputs on
 floating gates and shorts its two gates together from its decision to the next
 track phase, so the previous decision's kick does not stay on them. The thermometer code is held in RS
 latches and counted into a binary code by the encoder, so a single bubble moves
