@@ -342,8 +342,15 @@ attempt, oldest first:
    with 63 before it, at a level 0.2 mV above D_31's point at slice 15. The
    input starts its move to 250 mV 1 ns after that sampling edge, while a
    latch with so little input is still deciding. Without the clamps the same
-   conversion read 63. It has not been probed, and the row takes its final
-   code at 250 mV three conversions later, so the row does not see it.
+   conversion read 63. A probe on a short copy of the deck at slow, with the
+   same move after the fourth conversion, read 62, 63, 63 and 62 from the
+   second conversion on. At the last two sampling edges D_31's preamp output
+   was +2.2 and +2.0 mV and its latch gates −0.02 and −0.54 mV, with the input
+   at slice 15 0.59 mV above D_31's point. So D_31 decides on under a
+   millivolt there, about 0.07 LSB of its own trip point, and the rising input
+   during the decision tips it. The row takes its final code at 250 mV and
+   does not see it. Why the gates sit 2 to 2.5 mV below the preamp output in
+   the settled conversions has not been found.
 
 Run times
 ~~~~~~~~~
