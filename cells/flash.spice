@@ -58,8 +58,7 @@ r14 x14 x15 {rs}
 .param rinput={wslice/4*0.018}      ; TopMetal1, 4 um
 .param rphase={wslice/3*0.088}      ; Metal4, 3 um
 .param rphase_l={wslice/3.5*0.088}  ; Metal4, 3.5 um
-.param rbias={wslice/2*0.088}       ; Metal5, 2 um
-.param rclamp={wslice/2*0.088}      ; Metal4, 2 um
+.param rbias={wslice/2*0.088}       ; Metal5, 2 um, and Metal4 for vcl
 
 * STRAPS
 xstrap_vdda vdda vdda_0 vdda_1 vdda_2 vdda_3 vdda_4 vdda_5 vdda_6 vdda_7 vdda_8 vdda_9 vdda_10 vdda_11 vdda_12 vdda_13 vdda_14 vdda_15 strap_ends rs={rvdda}
@@ -72,7 +71,7 @@ xstrap_l l l_0 l_1 l_2 l_3 l_4 l_5 l_6 l_7 l_8 l_9 l_10 l_11 l_12 l_13 l_14 l_15
 xstrap_lb lb lb_0 lb_1 lb_2 lb_3 lb_4 lb_5 lb_6 lb_7 lb_8 lb_9 lb_10 lb_11 lb_12 lb_13 lb_14 lb_15 strap_centre rs={rphase}
 xstrap_vbn vbn vbn_0 vbn_1 vbn_2 vbn_3 vbn_4 vbn_5 vbn_6 vbn_7 vbn_8 vbn_9 vbn_10 vbn_11 vbn_12 vbn_13 vbn_14 vbn_15 strap_centre rs={rbias}
 xstrap_vbp vbp vbp_0 vbp_1 vbp_2 vbp_3 vbp_4 vbp_5 vbp_6 vbp_7 vbp_8 vbp_9 vbp_10 vbp_11 vbp_12 vbp_13 vbp_14 vbp_15 strap_centre rs={rbias}
-xstrap_vcl vcl vcl_0 vcl_1 vcl_2 vcl_3 vcl_4 vcl_5 vcl_6 vcl_7 vcl_8 vcl_9 vcl_10 vcl_11 vcl_12 vcl_13 vcl_14 vcl_15 strap_centre rs={rclamp}
+xstrap_vcl vcl vcl_0 vcl_1 vcl_2 vcl_3 vcl_4 vcl_5 vcl_6 vcl_7 vcl_8 vcl_9 vcl_10 vcl_11 vcl_12 vcl_13 vcl_14 vcl_15 strap_centre rs={rbias}
 
 * REFERENCE LADDER
 xladder vrefh vrefl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vssa ladder

@@ -168,7 +168,9 @@ Each stands in ``signoff/pending`` with its best figure, and
 * The step row is met at every corner on all four steps, including those that
   end 0.1 LSB past the outermost thresholds. The second conversion still reads
   one code short where the final level lies less than the remaining lag past a
-  threshold (about 0.3 LSB at the latch gates at slow).
+  threshold (about 0.3 LSB at the latch gates at slow). At slow a level
+  0.2 mV above D_31's point reads 63, 63, 62 in turn with no input move
+  (step bench, 2026-12-25), which is not yet understood.
 * The preamp time constant reads 3.38 to 3.39 ns at typical and fast on the
   preamp bench with the drawn wiring and 2.89 to 3.50 ns on the extracted
   slice, against 2.5 ns: each output carries 34 to 39 fF of wiring against the

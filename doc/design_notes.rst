@@ -326,6 +326,9 @@ attempt, oldest first:
      power-up and took 4.2 to 4.8 µs to come back down on the 0.25 µA sink.
      The capacitor now goes to vssa, and vcl settles 0.79 µs after the ramp at
      slow (start-up bench, ``vcl_settle_ns``), with vbp at 0.53 µs.
+   * The planted bias fault's patch carried ``.ends bias`` as context after
+     the Miller capacitor, and no longer applied once the clamp bias stood
+     there. Its context now follows the new lines (``git apply --check``).
    * The start-up bench still takes several times as long as before the
      clamps, most of all in its held-low run at fast, and the sign-off run of
      bc72183 stopped there on the 8-minute time-out. We have not found the
@@ -340,17 +343,25 @@ attempt, oldest first:
    now well under 1 LSB but not zero, so it stays listed as ``step_code_lag``.
    At slow the fifth conversion after the step into the top code read 62,
    with 63 before it, at a level 0.2 mV above D_31's point at slice 15. The
-   input starts its move to 250 mV 1 ns after that sampling edge, while a
-   latch with so little input is still deciding. Without the clamps the same
-   conversion read 63. A probe on a short copy of the deck at slow, with the
-   same move after the fourth conversion, read 62, 63, 63 and 62 from the
-   second conversion on. At the last two sampling edges D_31's preamp output
-   was +2.2 and +2.0 mV and its latch gates −0.02 and −0.54 mV, with the input
-   at slice 15 0.59 mV above D_31's point. So D_31 decides on under a
-   millivolt there, about 0.07 LSB of its own trip point, and the rising input
-   during the decision tips it. The row takes its final code at 250 mV and
-   does not see it. Why the gates sit 2 to 2.5 mV below the preamp output in
-   the settled conversions has not been found.
+   deck then moved the input to 250 mV 1 ns after that edge and took the top
+   step's final code there. A probe on a short copy of the deck at slow read
+   62, 63, 63 and 62 from the second conversion on. At the last two sampling
+   edges D_31's preamp output was +2.2 and +2.0 mV and its latch gates −0.02
+   and −0.54 mV, with the input at slice 15 0.59 mV above D_31's point.
+
+   The deck now makes each move to a range end 1 ns after the last conversion
+   before the next step, so every step's final code is read at its own level
+   (``signoff sim`` at each corner, 2026-12-25, on the cells of bc72183 with
+   the start-up change). Step errors: 1 LSB at typical and fast (top and bottom
+   1, up and down 0) and 1 at slow (top 0, the others 1). At slow the held
+   31.10 pin LSB now reads 63, 63, 62, 63, 63, 62 from the third conversion
+   on, with no input move at all. So the input move was not the cause: D_31
+   decides on under a millivolt at that level, its gates settle 2 to 2.5 mV
+   below its preamp output, and its decision repeats with a period of three
+   conversions. At typical the same level reads 63 throughout. The top step at
+   slow reads 0 only because its final code is one of those 62s. We have not
+   found what carries the decision over from one conversion to the next, and
+   it stands in ``signoff/pending`` as ``d31_settled_pattern``.
 
 Run times
 ~~~~~~~~~
@@ -423,7 +434,15 @@ latch_offset               90   0.1 to 0.3 min   85
 latch                      3    3.5 to 4.2 min   85
 clockgen                   3    1.1 to 1.7 min   87
 startup                    3    2.0 to 6.2 min   86 (fast stopped at 8)
+flow                       1    2.2 min          82
+logic                      1    0.6 min          80
+loop, preamp, ladder       9    under 0.1 min    80
 ========================== ==== ================ ==================
+
+The four-step deck runs 40 periods against 27. Its three corners, run side by
+side with ``signoff sim`` on bc72183's cells, took 14.1, 16.2 and 12.3 minutes
+at typical, slow and fast, against about 9 minutes for the two-step deck, and
+its time-out is 40 minutes.
 
 With the agreement first, it ends long before the ramps, and the spec check now
 follows the slowest ramp and then the offset samples. Alone, the start-up bench

@@ -427,8 +427,9 @@ outermost codes added K2.
      - scratch runs of the step deck at slow with the reset as drawn, held open
        and as an early pulse, recorded in doc/design_notes.rst
    * - K2
-     - A step ending 0.1 LSB past the outermost threshold reads 2 LSB at slow,
-       since the clipped preamp leaves the second conversion 1.3 LSB short.
+     - A step ending 0.1 LSB past the outermost threshold read 2 LSB at slow
+       (step bench, 2026-12-25): the clipped preamp left the second conversion
+       1.3 LSB short.
      - serious
      - A PMOS clamp across each preamp's outputs, biased from a load copy.
      - step bench, four steps, every corner

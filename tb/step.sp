@@ -19,12 +19,13 @@
 .param ttop={edge(24) - 0.5*tedge} tbottom={edge(32) - 0.5*tedge}
 .param tstop={40*tclk}
 
-* The moves to the range ends come 1 ns after a sampling edge and take 1 ns.
+* The moves to the range ends come 1 ns after the last conversion before the
+* next step and take 1 ns, so each step's final code is read at its own level.
 vstep vdiff 0 pwl(0 {low} {tup - 0.5*tedge} {low} {tup + 0.5*tedge} {high}
 + {tdown - 0.5*tedge} {high} {tdown + 0.5*tedge} {low}
-+ {edge(19) + 1n} {low} {edge(19) + 2n} {-full}
++ {edge(23) + 1n} {low} {edge(23) + 2n} {-full}
 + {ttop - 0.5*tedge} {-full} {ttop + 0.5*tedge} {near}
-+ {edge(28) + 1n} {near} {edge(28) + 2n} {full}
++ {edge(31) + 1n} {near} {edge(31) + 2n} {full}
 + {tbottom - 0.5*tedge} {full} {tbottom + 0.5*tedge} {-near})
 
 .save v(clk) v(srcp) v(srcn) v(vrefh) v(vrefl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
