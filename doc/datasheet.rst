@@ -134,7 +134,7 @@ the pins was 7.625 mV at typical.
    "Model codes equal to the transistor ramp's", "≥ 95 %", "100", "", "", "model and drawn slice", "agreement, both segments"
    "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and drawn slice", "agreement, both segments"
    "Bias loop phase margin", "≥ 60°", "69.8", "78.1", "66.7", "schematic", "loop"
-   "Bias loop start-up to 5 mV", "≤ 2000 ns", "642", "529", "773", "schematic", "startup, single runs"
+   "Bias loop start-up to 5 mV, from the end of a 1 µs supply ramp", "≤ 2000 ns", "642", "529", "773", "schematic", "startup, single runs"
    "Preamp gain at mid-scale", "≥ 6", "8.04", "7.95", "6.54", "schematic", "preamp"
    "Preamp gain at the top of the range", "≥ 6", "7.82", "6.87", "6.62", "schematic", "preamp"
    "Preamp time constant, drawn wiring (pending)", "≤ 2.5 ns", "3.39", "2.86", "3.38", "schematic", "preamp"
@@ -150,6 +150,8 @@ the pins was 7.625 mV at typical.
    "Encoder hold slack, 5 % derate", "≥ 0 ns", "", "0.587", "0.218", "routed layout", "flow"
    "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.51", "2.90", "3.47", "extracted", "slice"
 
+The start-up bench ramps the supplies, references, input and bias current over
+1 µs and counts from the end of that ramp; a faster supply ramp takes longer.
 Rows marked pending are not met and stand in ``signoff/pending``. The logic and
 flow rows run once, since no process corner bears on them. The flow times the
 kit's slow and fast libraries itself, and its slack stands in the slow and fast

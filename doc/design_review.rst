@@ -11,7 +11,7 @@ Drawing the slice added D1 and D2, and standing it in the converter benches
 added D3 to D5. The planted fault on the SNDR row added M1, and the crossing
 runs added C1. A review of the drawn slice and of the plan revised after it
 added G1 to G8 and H1 to H5, the preamp reset added K1, and steps into the
-outermost codes added K2.
+outermost codes added K2, and the start-up figure's condition added K3.
 
 .. list-table::
    :header-rows: 1
@@ -433,3 +433,9 @@ outermost codes added K2.
      - serious
      - A PMOS clamp across each preamp's outputs, biased from a load copy.
      - step bench, four steps, every corner
+   * - K3
+     - The start-up figure counts from the end of a 1 us ramp of supplies,
+       references and bias current; a converter powered up faster takes longer.
+     - minor
+     - The datasheet and README state the ramp beside the figure.
+     - startup bench

@@ -94,7 +94,7 @@ was caught.
 | Model codes equal to the transistor ramp's (model and drawn slice; an ideal quantiser also 100) | ≥ 95 % | 100 |  |  | agreement, both segments |
 | Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
 | Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 78.1 | 66.7 | loop |
-| Bias loop start-up to 5 mV (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup, single runs after the change |
+| Bias loop start-up to 5 mV, from the end of a 1 µs supply ramp (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup, single runs after the change |
 | Preamp gain at mid-scale (schematic) | ≥ 6 | 8.04 | 7.95 | 6.54 | preamp |
 | Preamp gain at the top of the range (schematic) | ≥ 6 | 7.82 | 6.87 | 6.62 | preamp |
 | Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 3.39 | 2.86 | 3.38 | preamp |
@@ -110,6 +110,8 @@ was caught.
 | Encoder hold slack, slow and fast library, 5 % derate | ≥ 0 ns | 0.587 and 0.218 | | | flow |
 | Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.51 | 2.90 | 3.47 | slice, `signoff/slice.toml` |
 
+The start-up bench ramps the supplies, references, input and bias current over
+1 µs and counts from the end of that ramp; a faster supply ramp takes longer.
 The step bench steps to ±30.75 LSB of the ideal LSB and from each end of the
 range to 0.1 pin LSB past the outermost thresholds. The step row is met on all
 four at every corner, but the second conversion still reads one code short
