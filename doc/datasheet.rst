@@ -104,16 +104,11 @@ bias, clock driver and bridge latches from their schematics, with equal input st
 each bridge latch. Model figures are from the behavioural model
 in ``lahflash6/model.py``, whose parameters come from block simulations at the
 same corner and mismatch sample (the preamp bandwidth and noise on the drawn
-slice). Every figure is from one run of ``.ci/run`` on 2026-12-25, on a clean
-clone of commit bc72183 with an empty HOME (``signoff run`` on
-``signoff/lahflash6.toml`` and ``signoff/slice.toml``), except the start-up
-row. In that run the start-up bench at fast ran past its 8-minute time-out,
-so the converter's configuration ended ``SIGNOFF FAIL``. Every other row was
-met or stands in ``signoff/pending``, and the slice's configuration ended
-``SIGNOFF OPEN``. The start-up row comes from single runs of that bench at each
-corner after that bench was moved to the trapezoidal rule at a reltol of 1e-3
-(``signoff sim``, 2026-12-25). The LSB at
-the pins was 7.625 mV at typical.
+slice). Every figure is from one run of ``.ci/run`` on 2026-12-26, on a clean
+clone of commit 37e62e5 with an empty HOME (``signoff run`` on
+``signoff/lahflash6.toml`` and ``signoff/slice.toml``). It ended with exit 0,
+and both configurations ended ``SIGNOFF OPEN``: every row was met or stands in
+``signoff/pending``. The LSB at the pins was 7.625 mV at typical.
 
 .. csv-table::
    :header: "Row", "Limit", "Typical", "Slow", "Fast", "From", "Bench"
@@ -134,7 +129,7 @@ the pins was 7.625 mV at typical.
    "Model codes equal to the transistor ramp's", "≥ 95 %", "100", "", "", "model and drawn slice", "agreement, both segments"
    "Largest model and transistor code difference", "≤ 1 LSB", "0", "", "", "model and drawn slice", "agreement, both segments"
    "Bias loop phase margin", "≥ 60°", "69.8", "78.1", "66.7", "schematic", "loop"
-   "Bias loop start-up to 5 mV, from the end of a 1 µs supply ramp", "≤ 2000 ns", "642", "529", "773", "schematic", "startup, single runs"
+   "Bias loop start-up to 5 mV, from the end of a 1 µs supply ramp", "≤ 2000 ns", "642", "529", "773", "schematic", "startup"
    "Preamp gain at mid-scale", "≥ 6", "8.04", "7.95", "6.54", "schematic", "preamp"
    "Preamp gain at the top of the range", "≥ 6", "7.82", "6.87", "6.62", "schematic", "preamp"
    "Preamp time constant, drawn wiring (pending)", "≤ 2.5 ns", "3.39", "2.86", "3.38", "schematic", "preamp"
@@ -187,12 +182,10 @@ Each stands in ``signoff/pending`` with its best figure, and
   ideal quantiser meets it too.
 * The SNDR stretch goal of 35 dB is missed at every corner (model); the model
   puts it at a trip-point σ near 1.0 mV, about twice the input devices' area.
-* ``.ci/run`` took 99 minutes on bc72183 against the plan's 95 (limit 120) and
-  ended with exit 2, since the start-up bench at fast ran past its 8-minute
-  time-out. With the overload clamps that bench needed several times the Newton
-  iterations under gear, for a reason not yet found. It now integrates with the
-  trapezoidal rule at a reltol of 1e-3 (2.9 minutes at fast, time-out 10), and
-  no whole CI run has been made since.
+* ``.ci/run`` took 101 minutes on 37e62e5 against the plan's 95 (limit 120),
+  and passed. With the overload clamps the start-up bench needed several times
+  the Newton iterations under gear, for a reason not yet found; it integrates
+  with the trapezoidal rule at a reltol of 1e-3.
 * Outside CI: the crossing runs, made before the gate equaliser and the
   overload clamps, miss the
   preamp gain at the two hot 1.08 V crossings (5.70 at worst) and the latch

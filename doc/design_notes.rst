@@ -414,6 +414,31 @@ the machine was loaded with other runs (so only side-by-side times compare):
   27 % are rejected and 88 % of the time goes into the devices' load, so the
   step is not set by the iteration limit or the truncation tolerance alone.
 
+The sign-off run of 37e62e5 (2026-12-26, the four-step deck at its own levels
+and the start-up bench on the trapezoidal rule, nothing else running on the
+machine) passed in 101 minutes: pytest 2, the spec check 84 and the planted
+faults 13. Its figures are those of bc72183's run, and the start-up bench read
+642, 529 and 773 ns. Read from its run folders (minutes from the start of the
+spec check; each run from its deck's write to its last file):
+
+========================== ==== ================ ==================
+Bench                      Runs Each             Last end (minutes)
+========================== ==== ================ ==================
+ramp, 80 MS/s, two passes  6    49 to 60 min     60
+ramp, 100 MS/s, one pass   2    about 27 min     59
+agreement                  2    31.3 to 31.6 min 32
+step (four steps)          3    12.5 to 16.2 min 73
+offset                     93   0.9 to 1.6 min   84
+model                      9    2.3 to 2.8 min   58
+latch_offset               90   0.1 to 0.4 min   82
+latch                      3    4.1 to 4.7 min   83
+clockgen                   3    1.1 to 1.7 min   84
+startup                    3    1.5 to 4.0 min   81
+flow                       1    3.1 min          80
+logic                      1    0.8 min          78
+loop, preamp, ladder       9    under 0.1 min    78
+========================== ==== ================ ==================
+
 The sign-off run of bc72183 (2026-12-25, the overload clamps, the four-step
 bench and the locked rows in the order of their run times, nothing else running
 on the machine) ended with exit 2 after 99 minutes: pytest 2, the spec check 85
@@ -459,7 +484,7 @@ the trapezoidal rule at 3e-4 7.3 and the trapezoidal rule at 1e-3 3.1, all with
 settling times within 1 ns of each other. The deck now sets the trapezoidal
 rule at 1e-3, since it has no co-simulation to send back in time, and took 1.2,
 1.8 and 2.9 minutes at typical, slow and fast (642, 529 and 773 ns). Its
-time-out is 10 minutes, and no whole CI run has been made since.
+time-out is 10 minutes.
 
 Three commits named here, eda5334, ca3566f and fd2836b, were made on
 2026-12-24 and did not land, since that session's machine was shut down; their
@@ -573,6 +598,7 @@ Each was ``.ci/run`` on a clean clone with an empty HOME on eight cores.
 ========= ========== ===================================================================
 Commit    Spec check Outcome
 ========= ========== ===================================================================
+37e62e5   84 min     exit 0 in 101 min, OPEN on the pending rows, planted faults 13 min
 bc72183   85 min     exit 2 in 99 min, FAIL on the start-up bench's time-out at fast
 3051405   88 min     exit 0 in 103 min, OPEN on the pending rows, planted faults 13 min
 eda5334   77 min     exit 0 in 92 min, OPEN on the pending rows, planted faults 12 min

@@ -59,16 +59,11 @@ cross halfway between the two references.
 
 ## Results
 
-Every figure below is from the run `.ci/run` of 2026-12-25 on a clean clone at
-commit bc72183 with an empty HOME and a copy of `../shared` beside the clone, on
-eight cores. That run ended with exit 2 after 99 minutes: the start-up bench at
-fast ran past its 8-minute time-out, so `signoff run` on `signoff/lahflash6.toml`
-ended `SIGNOFF FAIL` with every other row met or pending (spec check 85 minutes,
-planted faults 11, pytest 2). That bench now integrates with the trapezoidal
-rule at a reltol of 1e-3, which took its run at fast from 11.6 to 2.9 minutes
-with the same settling times within 1 ns, and its time-out is 10 minutes. The
-start-up row below is from single runs of that bench at each corner after the
-change (`signoff sim`, 2026-12-25); no whole CI run has been made since. Figures
+Every figure below is from the run `.ci/run` of 2026-12-26 on a clean clone at
+commit 37e62e5 with an empty HOME and a copy of `../shared` beside the clone, on
+eight cores with nothing else running. It ended with exit 0 after 101 minutes
+(spec check 84, planted faults 13, pytest 2), over the plan's 95. Both
+configurations ended `SIGNOFF OPEN` on their pending rows only. Figures
 marked drawn slice are extracted: the converter benches with the mirrored
 slice's capacitance extraction in every slice, joined through the resistance of
 its straps, and the other cells from their schematics. Figures marked schematic
@@ -94,7 +89,7 @@ was caught.
 | Model codes equal to the transistor ramp's (model and drawn slice; an ideal quantiser also 100) | ≥ 95 % | 100 |  |  | agreement, both segments |
 | Largest model and transistor code difference (drawn slice) | ≤ 1 LSB | 0 |  |  | agreement, both segments |
 | Bias loop phase margin (schematic) | ≥ 60° | 69.8 | 78.1 | 66.7 | loop |
-| Bias loop start-up to 5 mV, from the end of a 1 µs supply ramp (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup, single runs after the change |
+| Bias loop start-up to 5 mV, from the end of a 1 µs supply ramp (schematic) | ≤ 2000 ns | 642 | 529 | 773 | startup |
 | Preamp gain at mid-scale (schematic) | ≥ 6 | 8.04 | 7.95 | 6.54 | preamp |
 | Preamp gain at the top of the range (schematic) | ≥ 6 | 7.82 | 6.87 | 6.62 | preamp |
 | Preamp time constant, drawn wiring and two latches a side (schematic, pending) | ≤ 2.5 ns | 3.39 | 2.86 | 3.38 | preamp |
@@ -124,7 +119,7 @@ The logic and flow rows are run once, since no process corner bears on them, and
 flow times the kit's slow and fast libraries itself. The agreement compares the
 model with the transistor ramp at typical in both segments. The ramp also prints
 the operating point of both pairs of preamps 0 and 31. All four planted faults were
-caught in the run of bc72183. The rail-alone supply runs and the crossing runs in
+caught in the run of 37e62e5. The rail-alone supply runs and the crossing runs in
 `doc/design_notes.rst` were made before the gate equaliser and the overload clamps and have not been rerun
 on this design. Run times of each bench, the crossing runs, the rail-alone
 runs and the design failures met on the way are in `doc/design_notes.rst`, and the
