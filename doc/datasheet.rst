@@ -145,8 +145,8 @@ and both configurations ended ``SIGNOFF OPEN``: every row was met or stands in
    "Encoder hold slack, 5 % derate", "≥ 0 ns", "", "0.587", "0.218", "routed layout", "flow"
    "Preamp time constant in the drawn slice (pending)", "≤ 2.5 ns", "3.51", "2.90", "3.47", "extracted", "slice"
 
-The start-up bench ramps the supplies, references, input and bias current over
-1 µs and counts from the end of that ramp; a faster supply ramp takes longer.
+The start-up row's 1 µs ramp carries the references, input and bias current
+with the supplies; a faster ramp takes longer to settle.
 Rows marked pending are not met and stand in ``signoff/pending``. The logic and
 flow rows run once, since no process corner bears on them. The flow times the
 kit's slow and fast libraries itself, and its slack stands in the slow and fast

@@ -105,8 +105,8 @@ was caught.
 | Encoder hold slack, slow and fast library, 5 % derate | ≥ 0 ns | 0.587 and 0.218 | | | flow |
 | Preamp time constant in the drawn slice (extracted, pending) | ≤ 2.5 ns | 3.51 | 2.90 | 3.47 | slice, `signoff/slice.toml` |
 
-The start-up bench ramps the supplies, references, input and bias current over
-1 µs and counts from the end of that ramp; a faster supply ramp takes longer.
+The start-up row's 1 µs ramp carries the references, input and bias current
+with the supplies; a faster ramp takes longer to settle.
 The step bench steps to ±30.75 LSB of the ideal LSB and from each end of the
 range to 0.1 pin LSB past the outermost thresholds. The step row is met on all
 four at every corner, but the second conversion still reads one code short
